@@ -1,6 +1,5 @@
 doubler and clock generator testbench
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cir/doubler.sp
 .include ../cir/clockgen.sp
 

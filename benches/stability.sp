@@ -7,7 +7,6 @@ abelift stability, one phase held, loop broken at vout and at fb
 * loop breaks, swapped between the two ac runs by alterparam
 .param lv=1e9 cv=1 lf=1n cf=1e-18
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cir/doubler.sp
 .include ../cir/amplifier.sp
 .include ../cir/divider.sp

@@ -13,10 +13,10 @@ xrpf pgf pgr vss sky130_fd_pr__res_high_po w=1 l=4.63    $ 1.88 k, pgf = fb / 0.
 xrpr pgr fb vss sky130_fd_pr__res_high_po w=1 l=4.46     $ 1.83 k, pgr = fb / 0.985
 
 * LOWER LEG
-xrb1 fb b1 vss sky130_fd_pr__res_high_po w=1 l=84.83    $ 4 x 27.9 k, 120 k below fb at code 8 with the trim and switches
-xrb2 b1 b2 vss sky130_fd_pr__res_high_po w=1 l=84.83
-xrb3 b2 b3 vss sky130_fd_pr__res_high_po w=1 l=84.83
-xrb4 b3 s3 vss sky130_fd_pr__res_high_po w=1 l=84.83
+xrb1 fb b1 vss sky130_fd_pr__res_high_po w=1 l=85.08    $ 4 x 27.9 k, 120 k below fb at code 8 with the trim and switches
+xrb2 b1 b2 vss sky130_fd_pr__res_high_po w=1 l=85.08
+xrb3 b2 b3 vss sky130_fd_pr__res_high_po w=1 l=85.08
+xrb4 b3 s3 vss sky130_fd_pr__res_high_po w=1 l=85.08
 
 * FEED-FORWARD
 * The lower capacitor matches the upper one in time constant, so fb keeps the DC ratio at high
@@ -27,21 +27,21 @@ xcfb fb vss sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5    $ 1.5 x the upper one, l
 * TRIM SEGMENTS
 * Each segment is a whole number of unit resistors and each switch scales its Ron with its segment,
 * so a step stays binary whatever Ron is.
-xru30 s3 s3a vss sky130_fd_pr__res_high_po w=1 l=2.24    $ 1.11 k unit, less 40 ohm of switch gives 0.5% of vout at code 8
-xru31 s3a s3b vss sky130_fd_pr__res_high_po w=1 l=2.24
-xru32 s3b s3c vss sky130_fd_pr__res_high_po w=1 l=2.24
-xru33 s3c s3d vss sky130_fd_pr__res_high_po w=1 l=2.24
-xru34 s3d s3e vss sky130_fd_pr__res_high_po w=1 l=2.24
-xru35 s3e s3f vss sky130_fd_pr__res_high_po w=1 l=2.24
-xru36 s3f s3g vss sky130_fd_pr__res_high_po w=1 l=2.24
-xru37 s3g s2 vss sky130_fd_pr__res_high_po w=1 l=2.24
-xru20 s2 s2a vss sky130_fd_pr__res_high_po w=1 l=2.24
-xru21 s2a s2b vss sky130_fd_pr__res_high_po w=1 l=2.24
-xru22 s2b s2c vss sky130_fd_pr__res_high_po w=1 l=2.24
-xru23 s2c s1 vss sky130_fd_pr__res_high_po w=1 l=2.24
-xru10 s1 s1a vss sky130_fd_pr__res_high_po w=1 l=2.24
-xru11 s1a s0 vss sky130_fd_pr__res_high_po w=1 l=2.24
-xru00 s0 bot vss sky130_fd_pr__res_high_po w=1 l=2.24
+xru30 s3 s3a vss sky130_fd_pr__res_high_po w=1 l=2.1    $ unit of about 1.05 k; the step is 0.45% at code 0 and 0.58% at code 15, because the lower leg sets the ratio as 1/Rbot
+xru31 s3a s3b vss sky130_fd_pr__res_high_po w=1 l=2.1
+xru32 s3b s3c vss sky130_fd_pr__res_high_po w=1 l=2.1
+xru33 s3c s3d vss sky130_fd_pr__res_high_po w=1 l=2.1
+xru34 s3d s3e vss sky130_fd_pr__res_high_po w=1 l=2.1
+xru35 s3e s3f vss sky130_fd_pr__res_high_po w=1 l=2.1
+xru36 s3f s3g vss sky130_fd_pr__res_high_po w=1 l=2.1
+xru37 s3g s2 vss sky130_fd_pr__res_high_po w=1 l=2.1
+xru20 s2 s2a vss sky130_fd_pr__res_high_po w=1 l=2.1
+xru21 s2a s2b vss sky130_fd_pr__res_high_po w=1 l=2.1
+xru22 s2b s2c vss sky130_fd_pr__res_high_po w=1 l=2.1
+xru23 s2c s1 vss sky130_fd_pr__res_high_po w=1 l=2.1
+xru10 s1 s1a vss sky130_fd_pr__res_high_po w=1 l=2.1
+xru11 s1a s0 vss sky130_fd_pr__res_high_po w=1 l=2.1
+xru00 s0 bot vss sky130_fd_pr__res_high_po w=1 l=2.1
 
 * TRIM SWITCHES
 * 5 V devices because the string floats up to vout with en low

@@ -1,5 +1,4 @@
 divider ratio, trim steps, power-good taps and feed-forward
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cir/divider.sp
 .include ../../cir/bias.sp
 .include ../../cir/pgood.sp

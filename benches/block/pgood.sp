@@ -1,5 +1,4 @@
 power-good comparator thresholds on a slow output ramp, with and without ripple
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cir/divider.sp
 .include ../../cir/bias.sp
 .include ../../cir/pgood.sp

@@ -1,5 +1,4 @@
 wake-up sequencer smoke run through d_cosim
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cir/sequencer.sp
 
 .param vdd=1.8
