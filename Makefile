@@ -1,4 +1,5 @@
 CONFIG := signoff/abelift.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all unit signoff wake test clean
 
@@ -22,7 +23,7 @@ unit:
 	python3 -m pytest -q tests
 
 signoff: all
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # typical wake-up alone, while designing
 wake: all

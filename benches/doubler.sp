@@ -5,10 +5,12 @@ doubler and clock generator testbench
 
 .param vdd=1.8
 .param iload=1.1m
+.param duty=0.5
+.csparam duty={duty}
 
 * SUPPLY AND INPUTS
 vvin vin 0 {vdd}
-vclk clks 0 pulse(0 {vdd} 100n 1n 1n 99n 200n)
+vclk clks 0 pulse(0 {vdd} 100n 1n 1n {duty*200n-1n} 200n)
 rclk clks clk 1k
 ven ens 0 {vdd}
 ren ens en 1k
@@ -56,7 +58,9 @@ xgrd gr gra vh vh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=41 ps=4
 .control
 set num_threads=1
 save v(vin) v(vh) v(tl) v(tr) v(bl) v(br) v(gl) v(gr) v(pl) v(nl) v(pr) v(nr) vvin#branch
-tran 0.1n 4.05u 0 0.2n
+* the run ends 50 ns after the last falling clock edge, whatever the duty
+let tstop = 3.95u + 0.2u*duty
+tran 0.1n $&tstop 0 0.2n
 
 let vhalf = v(vin)[0]/2
 let glx = v(gl) - v(vh)/2
@@ -77,7 +81,8 @@ let deficit_mv = max(deficitl, deficitr)
 meas tran tdisl when v(pl)=vhalf rise=last
 meas tran tdisr when v(pr)=vhalf rise=last
 meas tran tlmin min v(tl) from=3.91u to=tdisl
-meas tran trmin min v(tr) from=3.81u to=tdisr
+let rightfrom = 3.71u + 0.2u*duty
+meas tran trmin min v(tr) from=$&rightfrom to=tdisr
 let headroom_mv = 1e3*(min(tlmin, trmin) - 3.0)
 
 * OUTPUT SWITCH GAP
