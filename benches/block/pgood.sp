@@ -22,10 +22,10 @@ rt1 t1 0 1k
 rt0 t0 0 1k
 
 * OUTPUT RAMP AND STEPS
-* The ramp crosses each threshold at 0.1 mV/us, slow against the comparator. The steps then
+* The ramp crosses each threshold at 1 mV/us, slow against the comparator's 0.3 us. The steps then
 * go 0.5% of the target across each threshold (98.0 to 99.0% rising, 97.5 to 96.5% falling).
-vramp vr 0 pwl(0 2.9 20u 2.9 40u 2.945 240u 2.965 250u 2.965 300u 2.92 500u 2.9
-+ 500.01u 2.94 520u 2.94 520.01u 2.97 540u 2.97 540.01u 2.925 560u 2.925 560.01u 2.895 570u 2.895)
+vramp vr 0 pwl(0 2.9 10u 2.9 15u 2.945 35u 2.965 40u 2.965 45u 2.92 65u 2.9
++ 65.01u 2.94 75u 2.94 75.01u 2.97 85u 2.97 85.01u 2.925 95u 2.925 95.01u 2.895 100u 2.895)
 
 * RIPPLE
 * 60 mV peak to peak of 5 MHz triangle with zero mean, so v(vr) is the mean of v(vout)
@@ -44,7 +44,7 @@ cfbr fbr 0 0.1p
 .control
 set num_threads=1
 save v(vout) v(vr) v(pg_raw) v(pg_ripple) i(vpg)
-tran 2n 570u 0 5n
+tran 2n 100u 0 5n
 let half = vdd/2
 
 * THRESHOLDS
@@ -52,7 +52,7 @@ meas tran vrise find v(vr) when v(pg_raw)=$&half rise=1
 meas tran vfall find v(vr) when v(pg_raw)=$&half fall=1
 meas tran vrise_ripple find v(vr) when v(pg_ripple)=$&half rise=1
 meas tran vfall_ripple find v(vr) when v(pg_ripple)=$&half fall=1
-meas tran ipg avg i(vpg) from=240u to=250u
+meas tran ipg avg i(vpg) from=35u to=40u
 let rise_pct = vrise/target*100
 let fall_pct = vfall/target*100
 let rise_ripple_pct = vrise_ripple/target*100
@@ -67,8 +67,8 @@ echo "ipg_ua = $&ipg_ua"
 * STEP RESPONSE
 meas tran trise when v(pg_ripple)=$&half rise=2
 meas tran tfall when v(pg_ripple)=$&half fall=2
-let rise_delay_us = (trise - 520u)*1e6
-let fall_delay_us = (tfall - 560u)*1e6
+let rise_delay_us = (trise - 75u)*1e6
+let fall_delay_us = (tfall - 95u)*1e6
 echo "rise_delay_us = $&rise_delay_us"
 echo "fall_delay_us = $&fall_delay_us"
 
