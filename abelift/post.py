@@ -12,7 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasureError, count_edges, first_crossing, mean, settling_time, undershoot, worst_error
+from .measure import (MeasureError, checked, count_edges, first_crossing, mean, settling_time, undershoot, window,
+                      worst_error)
 
 TARGET = 3.0
 
@@ -82,14 +83,36 @@ def reenable(waves, args):
     }
 
 
-BENCHES = {"startup": startup, "load_step": load_step, "reenable": reenable}
+def overdrive(waves, args):
+    time, vout = waves["time"], vector(waves, "v(vout)")
+    _, loaded = window(*checked(time, vout), args.step, time[-1])
+    return {
+        "vout_min": float(np.min(loaded)),
+        "recovery_us": settling_time(time, vout, args.step, 1.0, time[-1] - args.final, time[-1]) * 1e6,
+    }
+
+
+def load_release(waves, args):
+    time, vout = waves["time"], vector(waves, "v(vout)")
+    if args.back <= args.step:
+        raise MeasureError("the load returns before it is released")
+    # an overshoot is the undershoot of the inverted output
+    return {
+        "overshoot_mv": undershoot(time, -vout, args.step, 1e-6, args.back - args.step) * 1e3,
+        "undershoot_mv": undershoot(time, vout, args.back, 1e-6, time[-1] - args.back) * 1e3,
+    }
+
+
+BENCHES = {"startup": startup, "load_step": load_step, "reenable": reenable, "overdrive": overdrive,
+           "load_release": load_release}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--waves", help="wrdata file (default: waves.txt in SIGNOFF_DIR)")
-    parser.add_argument("--step", type=float, default=21e-6, help="load step start, s")
+    parser.add_argument("--step", type=float, default=21e-6, help="load step or release start, s")
+    parser.add_argument("--back", type=float, default=23e-6, help="start of the load's return, s")
     parser.add_argument("--final", type=float, default=1e-6, help="length of the final window, s")
     parser.add_argument("--off", type=float, default=20e-6, help="time en falls, s")
     args = parser.parse_args(argv)

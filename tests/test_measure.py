@@ -169,3 +169,66 @@ def test_no_pgood_fails(tmp_path):
     columns[2][:] = 0.0
     write_waves(tmp_path / "waves.txt", NAMES, [time, *columns])
     assert post.main(["startup", "--waves", str(tmp_path / "waves.txt")]) == 1
+
+
+# OVERDRIVE AND LOAD RELEASE
+def figures_of(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)}
+
+
+def overdrive_wave(first, second):
+    """3.3 V until a load at 25 us, two dips after it, then an exponential return to 3.0 V."""
+    time = np.linspace(0, 31e-6, 31001)
+    vout = np.where(time < 25e-6, 3.3, 3.0 - 0.2 * np.exp(-(time - 26e-6) / 0.5e-6))
+    vout[(time >= 25e-6) & (time < 26e-6)] = 3.0
+    vout[np.searchsorted(time, 25.3e-6)] = first
+    vout[np.searchsorted(time, 25.6e-6)] = second
+    vout[np.searchsorted(time, 20e-6)] = 2.5       # before the load, so not counted
+    return time, vout
+
+
+@pytest.mark.parametrize("first, second", [(2.75, 2.72), (2.72, 2.75)])
+def test_overdrive_takes_the_lowest_point_after_the_load(tmp_path, capsys, first, second):
+    time, vout = overdrive_wave(first, second)
+    write_waves(tmp_path / "waves.txt", ["v(vout)"], [time, vout])
+    assert post.main(["overdrive", "--step", "25e-6", "--waves", str(tmp_path / "waves.txt")]) == 0
+    figures = figures_of(capsys)
+    assert figures["vout_min"] == pytest.approx(2.72, abs=1e-6)
+    # 0.2 V decays to 1% of 3.0 V after 0.5 us ln(20/3), counted from the load at 25 us
+    assert figures["recovery_us"] == pytest.approx(1.0 + 0.5 * math.log(20 / 3), abs=2e-3)
+
+
+def release_wave(first, second):
+    """3.0 V at 1 mA, two peaks after the release at 19 us, 3.05 V before the return at 23 us, a dip to 2.9 V."""
+    time = np.linspace(0, 26e-6, 26001)
+    vout = np.full_like(time, 3.0)
+    vout[(time >= 19e-6) & (time < 23e-6)] = 3.05
+    vout[np.searchsorted(time, 19.2e-6)] = first
+    vout[np.searchsorted(time, 19.5e-6)] = second
+    vout[np.searchsorted(time, 23.4e-6)] = 2.9
+    return time, vout
+
+
+@pytest.mark.parametrize("first, second", [(3.14, 3.12), (3.12, 3.14)])
+def test_load_release_figures_of_a_known_wave(tmp_path, capsys, first, second):
+    time, vout = release_wave(first, second)
+    write_waves(tmp_path / "waves.txt", ["v(vout)"], [time, vout])
+    assert post.main(["load_release", "--step", "19e-6", "--back", "23e-6",
+                      "--waves", str(tmp_path / "waves.txt")]) == 0
+    figures = figures_of(capsys)
+    assert figures["overshoot_mv"] == pytest.approx(140, abs=1e-3)
+    assert figures["undershoot_mv"] == pytest.approx(150, abs=1e-3)
+
+
+def test_return_before_the_release_fails(tmp_path):
+    time, vout = release_wave(3.14, 3.12)
+    write_waves(tmp_path / "waves.txt", ["v(vout)"], [time, vout])
+    assert post.main(["load_release", "--step", "23e-6", "--back", "19e-6",
+                      "--waves", str(tmp_path / "waves.txt")]) == 1
+
+
+def test_overdrive_without_a_window_after_the_load_fails(tmp_path):
+    time, vout = overdrive_wave(2.75, 2.72)
+    write_waves(tmp_path / "waves.txt", ["v(vout)"], [time, vout])
+    assert post.main(["overdrive", "--step", "40e-6", "--waves", str(tmp_path / "waves.txt")]) == 1
