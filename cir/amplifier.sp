@@ -15,9 +15,19 @@ xmrepl ra gl tl vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=
 xmrepr ra gr tr vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ 1/300 of Mr2
 xmra ra ra vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 xmrb pb ra vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 $ 1/8 of the replica, 0.4 uA at 1 mA
+* The floor keeps the replica's paths biased with both output switches off, so the amplifier has no
+* zero-current state. It comes from pb, which is off in power-down.
+xmfl ra pb vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.5 as=0.5 pd=3 ps=3 $ 0.1 uA at tt, a fifth of the replica at no load
 
 * FIRST STAGE A1
 xmtail tail pb vh vh sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 ad=12 as=12 pd=49 ps=49 $ 6 uA, keeps the n1 pole above the 1 mA crossover
+* A falling output draws its displacement current through the diode xmbd, and xmbt adds four times
+* that to the tail, so A1 can lift n1 against the damping device when a load comes after the output
+* has been held high. A rising output turns the diode off until the sink restores bst.
+xcbst vout bst sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, 2 uA at 2 V/us
+xmbd bst bst vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+xmbs bst nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 $ 0.12 uA at tt
+xmbt tail bst vh vh sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17 $ 0.5 uA at rest
 xmin1 d1 inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81 $ 160 um2 for offset, long for DC gain
 xmin2 n1 inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
 * Mirror from equal units only. A W=1 output against a W=2 diode missed by 10% and gave 7.5 mV of offset.
@@ -29,8 +39,17 @@ xmlo1 n1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
 xmlo2 n1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
 xmlo3 n1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
 
+* FIRST-STAGE CLAMP
+* While the output is held above target n1 would fall to vss, and the load that follows would find it
+* a volt below its working level. A copy of the second-stage device compares n1 with 0.1 uA; below
+* that the clamp takes tail current into n1, so the second stage stays at the edge of conduction and
+* d1 stays balanced. At no load the second stage carries 0.23 to 0.31 uA, so the clamp is off there.
+xmqc qc n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=3 as=3 pd=13 ps=13 $ copy of xmcsl
+xmqp qc pb vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=5 ad=0.5 as=0.5 pd=3 ps=3 $ 1/10 of pb
+xmqn tail qc n1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5 $ gate near vss while the copy carries more
+
 * DAMPING-FACTOR CONTROL
-* The fourth output unit has its gate on cdfc and on the conductance of xmzr to d1. Above the corner
+* The fourth output unit has its gate on cdfc and on the conductance of xmzr and xmzq to d1. Above the corner
 * it is diode connected and loads n1 with its gm, so A1 is flat there without a Miller capacitor;
 * below, n1 keeps the full DC gain. The corner is the closed-loop doublet, so it follows the load:
 * about 40 kHz at no load, where the crossover is near 130 kHz, and 250 kHz at 1 mA, so the error
@@ -39,15 +58,23 @@ xmdfc n1 gdfc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5 $
 xcdfc gdfc n1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
 xmrz rz ra vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.5 as=0.5 pd=3 ps=3 $ 1/16 of the replica
 xmpz rz rz vh vh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
-xmz1 zg rz vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5 $ 0.3 uA at 1 mA
-xmz2 zt rz vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+* xmzr, biased from d1, pulls gdfc up hard when gdfc falls below d1 but passes only its bias current
+* the other way, so gdfc left high by a long excursion of n1 would hold n1 down through xmdfc. xmzq is
+* its mirror image, biased from gdfc, so the conductance is symmetric in large signal. Their bias
+* sources have half the former W/L, so the pair keeps about the former small-signal conductance.
+xmz1 zg rz vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5 $ 0.1 uA at 1 mA
+xmz2 zt rz vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+xmz3 zq rz vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 xmzd zg zg d1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
-xmzr gdfc zg d1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 $ 3 uS at 1 mA, under half the gm of xmdfc
+xmzr gdfc zg d1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+xmzqd zq zq gdfc vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+xmzq d1 zq gdfc vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
 * xmzs takes the current of xmzd back out of d1. The stack xmst, xmsd gives xmz2 the drain voltage of
 * xmz1; with xmz2 straight into a diode the two differed by half and left 2.7 mV of offset at ff_hot.
 xmst zt zt zs vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
 xmsd zs zs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
 xmzs d1 zs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
+xmzqs gdfc zs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 $ takes the current of xmzqd back out of gdfc
 
 * LEFT SECOND STAGE AL2
 xmcsl xal n1 ftl vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=3 as=3 pd=13 ps=13 $ strong inversion at 1 mA, so the crossover rises less than gm of Ml2
