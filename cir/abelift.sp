@@ -23,7 +23,7 @@ xcvh vh vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16
 * CONTROL LOOP
 xamp vh vss ssref fb vout tl tr gl gr sell sellb selr selrb nb amplifier
 xdiv vout vss fb pgr pgf trim0 trim1 trim2 trim3 bias_en divider
-xss vin vss vref fb ss_run ss_bypass ssref softstart
+xss vin vss vref fb bias_en ss_run ss_bypass ssref softstart
 xbias vin vss vref bias_en nb bias
 
 * WAKE-UP

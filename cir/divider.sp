@@ -21,8 +21,11 @@ xrb4 b3 s3 vss sky130_fd_pr__res_high_po w=1 l=85.08
 * FEED-FORWARD
 * The lower capacitor matches the upper one in time constant, so fb keeps the DC ratio at high
 * frequency instead of rising towards vout.
+* It returns to the switched bottom of the string, not to vss. With en low the whole string floats
+* up to vout and both capacitors discharge, so when the bottom switch closes the pair puts fb at its
+* ratio of vout at once and the string has nothing left to settle.
 xcft vout fb sky130_fd_pr__cap_mim_m3_1 w=32 l=32    $ 2 pF, well above the fb load
-xcfb fb vss sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5    $ 1.5 x the upper one, less the amplifier and comparator loads
+xcfb fb bot sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5    $ 1.5 x the upper one, less the amplifier and comparator loads
 
 * TRIM SEGMENTS
 * Each segment is a whole number of unit resistors and each switch scales its Ron with its segment,
