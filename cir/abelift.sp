@@ -5,13 +5,17 @@
 .include ../cir/pgood.sp
 .include ../cir/bias.sp
 .include ../cir/softstart.sp
+.include ../cir/deglitch.sp
 .include ../cir/sequencer.sp
 
 .subckt abelift vin vss vout vref clk en trim0 trim1 trim2 trim3 pgood ready
 
+* ENABLE FILTER
+xdeglitch vin vss en enf deglitch
+
 * POWER STAGE
 xpower vin vss vout vh tl tr bl br gl gr pl nl pr nr doubler
-xclock vin vss vh clk en regulate pl nl pr nr sell sellb selr selrb clkg clockgen
+xclock vin vss vh clk enf regulate pl nl pr nr sell sellb selr selrb clkg clockgen
 
 * FLYING, OUTPUT AND VH CAPACITORS
 * 400 units of 25 x 25 um each make 500 pF; the met3 plate is on the bottom plate
@@ -28,7 +32,7 @@ xbias vin vss vref bias_en nb bias
 
 * WAKE-UP
 xpg vin vss vref pgr pgf nb pg_raw pgood
-xseq vin vss clkg en pg_raw bias_en ss_run ss_bypass regulate pgood ready sequencer
+xseq vin vss clkg enf pg_raw bias_en ss_run ss_bypass regulate pgood ready sequencer
 
 * ESTIMATED WIRE LOADS
 * met3 plate of each flying capacitor to substrate, 0.0135 fF/um2 over 0.25 mm2
@@ -44,4 +48,5 @@ cwselr selr vss 30f
 cwsellb sellb vss 30f
 cwselrb selrb vss 30f
 cwnb nb vss 50f
+cwenf enf vss 30f
 .ends abelift
