@@ -64,6 +64,12 @@ def mean(time, values, start, stop):
     return float(np.trapezoid(values, time) / (time[-1] - time[0]))
 
 
+def highest(time, values, start, stop):
+    """Largest value in the window."""
+    _, values = window(*checked(time, values), start, stop)
+    return float(np.max(values))
+
+
 def worst_error(time, values, target, start, stop):
     """Largest distance from target in the window, in % of target, above or below."""
     time, values = window(*checked(time, values), start, stop)

@@ -12,7 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import MeasureError, count_edges, first_crossing, mean, settling_time, undershoot, worst_error
+from .measure import (MeasureError, count_edges, first_crossing, highest, mean, settling_time, undershoot,
+                      worst_error)
 
 TARGET = 3.0
 
@@ -72,17 +73,46 @@ def load_step(waves, args):
 def reenable(waves, args):
     time, vout = waves["time"], vector(waves, "v(vout)")
     enable, pgood = vector(waves, "v(en)"), vector(waves, "v(pgood)")
+    bias, ramp = vector(waves, "v(xdut.bias_en)"), vector(waves, "v(xdut.ss_run)")
+    level = logic_level(waves)
     settled = mean(time, vout, args.off - 1e-6, args.off)
-    back = first_crossing(time, enable, logic_level(waves), +1, after=args.off)
-    good = first_crossing(time, pgood, logic_level(waves), +1, after=back)
-    later = vout[time >= args.off]
+    back = first_crossing(time, enable, level, +1, after=args.off)
+    good = first_crossing(time, pgood, level, +1, after=back)
+
+    # BIAS runs from bias_en to ss_run, SOFTSTART while ss_run is high
+    biased = first_crossing(time, bias, level, +1, after=back)
+    ramped = first_crossing(time, ramp, level, +1, after=biased)
+    bypassed = first_crossing(time, ramp, level, -1, after=ramped)
+
+    def rise_pct(start, stop):
+        return 100 * (highest(time, vout, start, stop) - settled) / settled
+
     return {
-        "peak_pct": 100 * (float(np.max(later)) - settled) / settled,
+        "peak_pct": rise_pct(args.off, time[-1]),
         "error_pct": worst_error(time, vout, settled, good, time[-1]),
+        "bias_peak_pct": rise_pct(biased, ramped),
+        "softstart_peak_pct": rise_pct(ramped, bypassed),
     }
 
 
-BENCHES = {"startup": startup, "load_step": load_step, "reenable": reenable}
+def deglitch(waves, args):
+    time, vout = waves["time"], vector(waves, "v(vout)")
+    enable = vector(waves, "v(en)")
+    flags = {"pgood": vector(waves, "v(pgood)"), "ready": vector(waves, "v(ready)")}
+    level = logic_level(waves)
+    enabled = first_crossing(time, enable, level, +1)
+    pulse = first_crossing(time, enable, level, -1, after=enabled)
+    for name, flag in flags.items():
+        if np.interp(pulse, time, flag) < level:
+            raise MeasureError(f"{name} is not high when the en pulse starts at {pulse:g} s")
+    before = mean(time, vout, pulse - args.before, pulse)
+    figures = {"vout_dev_pct": worst_error(time, vout, before, pulse, time[-1])}
+    for name, flag in flags.items():
+        figures[f"{name}_falls"] = count_edges(time, flag, level, -1, start=pulse)
+    return figures
+
+
+BENCHES = {"startup": startup, "load_step": load_step, "reenable": reenable, "deglitch": deglitch}
 
 
 def main(argv=None):
@@ -92,6 +122,7 @@ def main(argv=None):
     parser.add_argument("--step", type=float, default=21e-6, help="load step start, s")
     parser.add_argument("--final", type=float, default=1e-6, help="length of the final window, s")
     parser.add_argument("--off", type=float, default=20e-6, help="time en falls, s")
+    parser.add_argument("--before", type=float, default=1e-6, help="window for the level before an en pulse, s")
     args = parser.parse_args(argv)
     path = args.waves or Path(os.environ.get("SIGNOFF_DIR", "."), "waves.txt")
     try:

@@ -3,30 +3,36 @@ abelift re-enable after a short power-down at no load
 .include fixture.inc
 
 * EN
-* high from 0.2 us, low at 20 us for offtime, then high again
+* high from 0.2 us, low at 20 us for offtime, then high again. Off-times of 50 to 200 ns fall
+* inside the en filter's band, where either outcome is allowed, so the rows take 0.3 and 1 us.
 .param offtime=1u
 ven ens 0 pwl(0 0 0.2u 0 0.201u {vsup} 20u {vsup} 20.001u 0 {20u+offtime} 0 {20.001u+offtime} {vsup})
 ren ens en 1k
 
-* peak_pct and error_pct are taken from waves.txt by the post script.
+* peak_pct, error_pct and the highest output in BIAS and in SOFTSTART are taken from waves.txt
+* by the post script.
 * The output error is taken against the output settled before en fell, so the
 * code stays at 8 and no trim run is made.
 .control
 set num_threads=1
 alterparam vsel = 1
 reset
-save v(vout) v(vin) v(ready) v(pgood) v(en) v(xdut.fb)
+save v(vout) v(vin) v(ready) v(pgood) v(en) v(xdut.fb) v(xdut.ssref) v(xdut.bias_en) v(xdut.ss_run)
 tran 1n 39u 0 2n
 meas tran tback when v(en)=0.8 rise=2
 meas tran tpg when v(pgood)=0.8 rise=2
 meas tran tready when v(ready)=0.8 rise=2
+meas tran fbsettled avg v(xdut.fb) from=19u to=20u
+meas tran refsettled avg v(xdut.ssref) from=19u to=20u
 let pgood_us = (tpg - tback)*1e6
 let ready_us = (tready - tback)*1e6
+let loop_error_mv = 1e3*(fbsettled - refsettled)
 echo "pgood_us = $&pgood_us"
 echo "ready_us = $&ready_us"
+echo "loop_error_mv = $&loop_error_mv"
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(vout) v(en) v(pgood) v(vin)
+wrdata waves.txt v(vout) v(en) v(pgood) v(vin) v(xdut.bias_en) v(xdut.ss_run)
 .endc
 
 .end

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from abelift import post
-from abelift.measure import (MeasureError, count_edges, crossings, first_crossing, mean, settling_time,
-                             undershoot, worst_error)
+from abelift.measure import (MeasureError, count_edges, crossings, first_crossing, highest, mean,
+                             settling_time, undershoot, worst_error)
 
 
 def ramp():
@@ -51,6 +51,16 @@ def test_worst_error_takes_the_larger_side_in_either_order(high, low):
     assert worst_error(time, values, 3.0, 0, 4e-6) == pytest.approx(100 * max(high, low) / 3.0)
     values[100], values[300] = 3.0 - low, 3.0 + high
     assert worst_error(time, values, 3.0, 0, 4e-6) == pytest.approx(100 * max(high, low) / 3.0)
+
+
+def test_highest_takes_the_window_alone():
+    time = np.linspace(0, 4e-6, 401)
+    values = np.full_like(time, 3.0)
+    values[50] = 3.2                 # 0.5 us, outside
+    values[250] = 3.1                # 2.5 us, inside
+    assert highest(time, values, 1e-6, 4e-6) == pytest.approx(3.1)
+    with pytest.raises(MeasureError):
+        highest(time, values, 5e-6, 6e-6)
 
 
 def test_worst_error_ignores_points_outside_the_window():
@@ -169,3 +179,101 @@ def test_no_pgood_fails(tmp_path):
     columns[2][:] = 0.0
     write_waves(tmp_path / "waves.txt", NAMES, [time, *columns])
     assert post.main(["startup", "--waves", str(tmp_path / "waves.txt")]) == 1
+
+
+# RE-ENABLE
+REENABLE_NAMES = ["v(vout)", "v(en)", "v(pgood)", "v(vin)", "v(xdut.bias_en)", "v(xdut.ss_run)"]
+
+
+def reenable_columns(bias_bump, ramp_bump):
+    """Wake-up, then en low from 20 to 21 us; bumps in BIAS (22 us) and SOFTSTART (28 us)."""
+    time = np.linspace(0, 39e-6, 39001)
+    def high(*spans):
+        return np.where(np.any([(time > a) & (time < b) for a, b in spans], axis=0), 1.8, 0.0)
+    enable = high((0.2e-6, 20e-6), (21e-6, 40e-6))
+    bias = high((0.6e-6, 20e-6), (21.4e-6, 40e-6))
+    ramp = high((2.2e-6, 11.8e-6), (23e-6, 32.6e-6))
+    pgood = high((14e-6, 20e-6), (35e-6, 40e-6))
+    vout = np.full_like(time, 3.0)
+    vout[time < 12e-6] = 3.2                       # first wake-up, before the re-enable: not taken
+    vout[np.searchsorted(time, 22e-6)] = 3.0 * (1 + bias_bump / 100)
+    vout[np.searchsorted(time, 28e-6)] = 3.0 * (1 + ramp_bump / 100)
+    vout[np.searchsorted(time, 37e-6)] = 2.97     # 1% low after the second pgood
+    return time, [vout, enable, pgood, np.full_like(time, 1.8), bias, ramp]
+
+
+def figures_of(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)}
+
+
+@pytest.mark.parametrize("bias_bump, ramp_bump", [(1.0, 2.0), (2.0, 1.0)])
+def test_reenable_peaks_in_bias_and_softstart(tmp_path, capsys, bias_bump, ramp_bump):
+    time, columns = reenable_columns(bias_bump, ramp_bump)
+    write_waves(tmp_path / "waves.txt", REENABLE_NAMES, [time, *columns])
+    assert post.main(["reenable", "--waves", str(tmp_path / "waves.txt")]) == 0
+    figures = figures_of(capsys)
+    assert figures["bias_peak_pct"] == pytest.approx(bias_bump, rel=1e-6)
+    assert figures["softstart_peak_pct"] == pytest.approx(ramp_bump, rel=1e-6)
+    assert figures["peak_pct"] == pytest.approx(max(bias_bump, ramp_bump), rel=1e-6)
+    assert figures["error_pct"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_reenable_without_the_states_fails(tmp_path):
+    time, columns = reenable_columns(1.0, 2.0)
+    write_waves(tmp_path / "waves.txt", REENABLE_NAMES[:4], [time, *columns[:4]])
+    assert post.main(["reenable", "--waves", str(tmp_path / "waves.txt")]) == 1
+
+
+# EN GLITCH
+GLITCH_NAMES = ["v(vout)", "v(en)", "v(pgood)", "v(ready)", "v(vin)"]
+
+
+def glitch_columns(high, low):
+    """Ready at 17 us, a 40 ns low pulse on en at 21 us, output at 2.97 V before it."""
+    time = np.linspace(0, 24e-6, 48001)
+    enable = np.where((time > 0.2e-6) & ((time < 21e-6) | (time > 21.04e-6)), 1.8, 0.0)
+    pgood = np.where(time > 14e-6, 1.8, 0.0)
+    ready = np.where(time > 17e-6, 1.8, 0.0)
+    vout = np.full_like(time, 2.97)
+    vout[np.searchsorted(time, 19e-6)] = 3.5      # before the window for the mean
+    vout[np.searchsorted(time, 22e-6)] = 2.97 * (1 + high / 100)
+    vout[np.searchsorted(time, 23e-6)] = 2.97 * (1 - low / 100)
+    return time, [vout, enable, pgood, ready, np.full_like(time, 1.8)]
+
+
+@pytest.mark.parametrize("high, low", [(1.0, 1.5), (1.5, 1.0)])
+def test_glitch_deviation_against_the_mean_before(tmp_path, capsys, high, low):
+    time, columns = glitch_columns(high, low)
+    write_waves(tmp_path / "waves.txt", GLITCH_NAMES, [time, *columns])
+    assert post.main(["deglitch", "--waves", str(tmp_path / "waves.txt")]) == 0
+    figures = figures_of(capsys)
+    assert figures["vout_dev_pct"] == pytest.approx(1.5, rel=1e-4)
+    assert figures["pgood_falls"] == 0
+    assert figures["ready_falls"] == 0
+
+
+def test_glitch_counts_falls_after_the_pulse_only(tmp_path, capsys):
+    time, columns = glitch_columns(0.5, 0.5)
+    columns[2][(time > 21.5e-6) & (time < 22e-6)] = 0.0       # pgood drops once
+    columns[3][(time > 21.1e-6) & (time < 21.2e-6)] = 0.0     # ready twice
+    columns[3][time > 22.1e-6] = 0.0                          # and stays low, so rises differ
+    write_waves(tmp_path / "waves.txt", GLITCH_NAMES, [time, *columns])
+    assert post.main(["deglitch", "--waves", str(tmp_path / "waves.txt")]) == 0
+    figures = figures_of(capsys)
+    assert figures["pgood_falls"] == 1
+    assert figures["ready_falls"] == 2
+
+
+def test_glitch_before_ready_fails(tmp_path):
+    time, columns = glitch_columns(0.5, 0.5)
+    columns[3][:] = np.where(time > 22e-6, 1.8, 0.0)
+    write_waves(tmp_path / "waves.txt", GLITCH_NAMES, [time, *columns])
+    assert post.main(["deglitch", "--waves", str(tmp_path / "waves.txt")]) == 1
+
+
+def test_glitch_without_a_pulse_fails(tmp_path):
+    time, columns = glitch_columns(0.5, 0.5)
+    columns[1][:] = np.where(time > 0.2e-6, 1.8, 0.0)
+    write_waves(tmp_path / "waves.txt", GLITCH_NAMES, [time, *columns])
+    assert post.main(["deglitch", "--waves", str(tmp_path / "waves.txt")]) == 1
