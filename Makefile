@@ -1,6 +1,6 @@
 CONFIG := signoff/abelift.toml
 
-.PHONY: all unit signoff wake test clean
+.PHONY: all unit signoff wake offset-sign test clean
 
 all: build/sequencer.so build/sequencer.vvp
 
@@ -27,6 +27,10 @@ signoff: all
 # typical wake-up alone, while designing
 wake: all
 	signoff sim $(CONFIG) startup --corner tt
+
+# re-enable at 1.95 V with the amplifier offset at each sign, outside CI (about 10 CPU minutes)
+offset-sign: all
+	python3 -m abelift.offset_sign
 
 test: all unit signoff
 	@echo "Open items (signoff/pending):"
