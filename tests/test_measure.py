@@ -202,17 +202,20 @@ def reenable_columns(bias_bump, ramp_bump):
     return time, [vout, enable, pgood, np.full_like(time, 1.8), bias, ramp]
 
 
-def figures_of(capsys):
+def post_exit(tmp_path, bench, names, time, columns):
+    write_waves(tmp_path / "waves.txt", names, [time, *columns])
+    return post.main([bench, "--waves", str(tmp_path / "waves.txt")])
+
+
+def post_figures(tmp_path, capsys, *run):
+    assert post_exit(tmp_path, *run) == 0
     return {name: float(value) for name, value in
             (line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)}
 
 
 @pytest.mark.parametrize("bias_bump, ramp_bump", [(1.0, 2.0), (2.0, 1.0)])
 def test_reenable_peaks_in_bias_and_softstart(tmp_path, capsys, bias_bump, ramp_bump):
-    time, columns = reenable_columns(bias_bump, ramp_bump)
-    write_waves(tmp_path / "waves.txt", REENABLE_NAMES, [time, *columns])
-    assert post.main(["reenable", "--waves", str(tmp_path / "waves.txt")]) == 0
-    figures = figures_of(capsys)
+    figures = post_figures(tmp_path, capsys, "reenable", REENABLE_NAMES, *reenable_columns(bias_bump, ramp_bump))
     assert figures["bias_peak_pct"] == pytest.approx(bias_bump, rel=1e-6)
     assert figures["softstart_peak_pct"] == pytest.approx(ramp_bump, rel=1e-6)
     assert figures["peak_pct"] == pytest.approx(max(bias_bump, ramp_bump), rel=1e-6)
@@ -221,8 +224,7 @@ def test_reenable_peaks_in_bias_and_softstart(tmp_path, capsys, bias_bump, ramp_
 
 def test_reenable_without_the_states_fails(tmp_path):
     time, columns = reenable_columns(1.0, 2.0)
-    write_waves(tmp_path / "waves.txt", REENABLE_NAMES[:4], [time, *columns[:4]])
-    assert post.main(["reenable", "--waves", str(tmp_path / "waves.txt")]) == 1
+    assert post_exit(tmp_path, "reenable", REENABLE_NAMES[:4], time, columns[:4]) == 1
 
 
 # EN GLITCH
@@ -244,10 +246,7 @@ def glitch_columns(high, low):
 
 @pytest.mark.parametrize("high, low", [(1.0, 1.5), (1.5, 1.0)])
 def test_glitch_deviation_against_the_mean_before(tmp_path, capsys, high, low):
-    time, columns = glitch_columns(high, low)
-    write_waves(tmp_path / "waves.txt", GLITCH_NAMES, [time, *columns])
-    assert post.main(["deglitch", "--waves", str(tmp_path / "waves.txt")]) == 0
-    figures = figures_of(capsys)
+    figures = post_figures(tmp_path, capsys, "deglitch", GLITCH_NAMES, *glitch_columns(high, low))
     assert figures["vout_dev_pct"] == pytest.approx(1.5, rel=1e-4)
     assert figures["pgood_falls"] == 0
     assert figures["ready_falls"] == 0
@@ -258,9 +257,7 @@ def test_glitch_counts_falls_after_the_pulse_only(tmp_path, capsys):
     columns[2][(time > 21.5e-6) & (time < 22e-6)] = 0.0       # pgood drops once
     columns[3][(time > 21.1e-6) & (time < 21.2e-6)] = 0.0     # ready twice
     columns[3][time > 22.1e-6] = 0.0                          # and stays low, so rises differ
-    write_waves(tmp_path / "waves.txt", GLITCH_NAMES, [time, *columns])
-    assert post.main(["deglitch", "--waves", str(tmp_path / "waves.txt")]) == 0
-    figures = figures_of(capsys)
+    figures = post_figures(tmp_path, capsys, "deglitch", GLITCH_NAMES, time, columns)
     assert figures["pgood_falls"] == 1
     assert figures["ready_falls"] == 2
 
@@ -268,12 +265,10 @@ def test_glitch_counts_falls_after_the_pulse_only(tmp_path, capsys):
 def test_glitch_before_ready_fails(tmp_path):
     time, columns = glitch_columns(0.5, 0.5)
     columns[3][:] = np.where(time > 22e-6, 1.8, 0.0)
-    write_waves(tmp_path / "waves.txt", GLITCH_NAMES, [time, *columns])
-    assert post.main(["deglitch", "--waves", str(tmp_path / "waves.txt")]) == 1
+    assert post_exit(tmp_path, "deglitch", GLITCH_NAMES, time, columns) == 1
 
 
 def test_glitch_without_a_pulse_fails(tmp_path):
     time, columns = glitch_columns(0.5, 0.5)
     columns[1][:] = np.where(time > 0.2e-6, 1.8, 0.0)
-    write_waves(tmp_path / "waves.txt", GLITCH_NAMES, [time, *columns])
-    assert post.main(["deglitch", "--waves", str(tmp_path / "waves.txt")]) == 1
+    assert post_exit(tmp_path, "deglitch", GLITCH_NAMES, time, columns) == 1
