@@ -4,6 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers with no part in it, who
 worked concrete cases through it by hand from the kit's model cards. A second
 reading of the plan and the specification added three cases (R2-1 to R2-3).
+From the review of the changes after the first circuit, the en filter (DR2-3) is
+listed here since its benches exist.
 Each finding below was fixed in the plan and is covered by a bench or a row of
 ``signoff/abelift.toml``. Whether a row is met today is shown by ``signoff run``
 and by ``signoff/pending``.
@@ -65,13 +67,15 @@ and by ``signoff/pending``.
      - A short power-down in READY restarted soft-start from 0 V while the
        output sagged, so pgood and ready asserted 1.9% and 4.1% low.
      - serious
-     - In OFF and BIAS the soft-start capacitor follows fb, so a re-enable ramps
-       from the present output.
-     - ``benches/reenable.sp`` with en low for 0.1 and 1 us at every corner,
-       rows ``reenable_error`` and ``reenable_peak``. The 1 us case is not met
-       yet: the first stage winds up while both second stages are held off in
-       BIAS, so regulation restarts with an overshoot (pending). The sequencer's
-       own bench case with pg_raw high from BIAS on is not built yet (pending).
+     - The soft-start capacitor follows fb in BIAS, so a re-enable ramps from
+       the present output. In OFF it holds its READY level, because fb floats
+       up towards vout there, and the divider's lower feed-forward capacitor
+       returns to the switched bottom of the string, so fb is at its ratio of
+       vout as soon as the divider is enabled.
+     - ``benches/reenable.sp`` with en low for 0.3 and 1 us at every corner,
+       rows ``reenable_error`` and ``reenable_peak``. Off-times of 50 to 200 ns
+       fall inside the en filter's band (DR2-3). The sequencer's own bench case
+       with pg_raw high from BIAS on is not built yet (pending).
    * - DR-7
      - At ss, 1.7 V, -20 C with low capacitance the droop across the output
        switch gives 35 mV open loop, and 39 to 43 mV with the gap and the step
@@ -111,10 +115,11 @@ and by ``signoff/pending``.
      - serious
      - Both second stages stay deselected, with the output-switch gates at VH,
        until the sequencer asserts ``regulate`` (SOFTSTART on).
-     - ``benches/reenable.sp`` prints the highest output after re-enable
-       (row ``reenable_peak`` at every corner, 1.95 V at ff_hot). The offset is
-       not forced to each sign. No run shows the output rising in BIAS; the
-       overshoot that the row does find comes at the start of SOFTSTART (DR-6).
+     - ``benches/reenable.sp`` prints the highest output after re-enable, and
+       the highest in BIAS and in SOFTSTART (row ``reenable_peak`` at every
+       corner, 1.95 V at ff_hot). ``make offset-sign`` runs the re-enable at
+       1.95 V and tt with the amplifier of the most positive and the most
+       negative of 30 offset samples, outside CI.
    * - R2-2
      - Breaking the loop only at fb leaves the fast Aa path closed, so the
        margin read there can pass a poorly damped loop.
@@ -132,3 +137,17 @@ and by ``signoff/pending``.
      - Row ``amplifier_offset`` (6 fixed-seed samples of the held loop at tt)
        and row ``startup_mismatch``. Mismatch at ss and ff is not run
        (pending).
+   * - DR2-3
+     - A re-enable bench with en low for exactly 100 ns sits where a 100 ns
+       en filter may ignore the pulse at one corner and graze it at another,
+       so a runt can reach the sequencer's reset. Without a filter a low pulse
+       of a few tens of ns in READY powers the converter down at once.
+     - serious
+     - One en filter in the VIN domain (RC and Schmitt trigger) ahead of the
+       clock generator and the sequencer. Pulses under 50 ns are ignored and
+       pulses over 200 ns act at every corner. The re-enable cases move to 0.3
+       and 1 us.
+     - ``benches/block/deglitch.sp`` (rows ``deglitch_ignored``,
+       ``deglitch_acts`` and ``deglitch_no_runt``) and ``benches/deglitch.sp``,
+       a 40 ns low pulse in READY at 1 mA (rows ``glitch_output``,
+       ``glitch_pgood`` and ``glitch_ready``), at every corner.

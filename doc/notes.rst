@@ -141,6 +141,20 @@ Divider ratio not flat
    The comparator's input load upset the feed-forward match of the divider, so
    the lower capacitor was trimmed to W=L=37.5 um.
 
+Re-enable from a stale feedback level
+   With en low the divider's bottom switch is open and fb floats up towards
+   vout, and the soft-start capacitor, which followed fb in OFF and BIAS,
+   charged with it. At ss_cold after 1 us off, fb was still 1.36 V at the end
+   of BIAS with vout at 2.97 V, so SOFTSTART ramped down from there and the
+   output overshot to 3.14 V (peak 4.60%, error after pgood 2.44%). The lower
+   feed-forward capacitor now returns to the switched bottom of the string, so
+   the capacitor pair puts fb at its ratio of vout as soon as the bottom switch
+   closes, and the soft-start capacitor holds its READY level in OFF and follows
+   fb in BIAS alone. The re-enable bench gives at most 0.07% peak and 0.45%
+   error over the three corners and both off-times. The divider's ratio now
+   moves by 1.27% at 20 MHz at ss_cold (0.93% before), because the bottom
+   switch is in series with the capacitor.
+
 Whole converter
 ---------------
 
@@ -170,3 +184,28 @@ Simulation time
    four times the plan's estimate. abstol=1e-10, vntol=1e-5 and chgtol=1e-13
    bring it to about 7 s with the mean output within 0.1 mV over a 6 us
    wake-up. Gear integration was slower than the default trapezoidal rule.
+
+Loop counter lost in a control block
+   The pulse search of the deglitch bench first kept its loop counter in a
+   vector. A vector belongs to the plot that was current when it was made, so
+   after the next tran the counter no longer existed and the loop stopped with
+   an error. The search now uses repeat, with its bounds in variables (set), as
+   the divider bench does.
+
+Mismatch draw follows the netlist
+   The re-enable with the offset forced to each sign was first meant to reuse
+   the seeds of the stability bench's extreme samples. A seed draws the devices'
+   threshold shifts in the order of the netlist, so the same seed gives the
+   amplifier another draw in the whole converter: for seed 1 at tt the input
+   pair's shifts are -2.12 and +1.36 mV in the stability deck and -0.49 and
+   -1.57 mV in the re-enable deck. ``make offset-sign`` therefore reads the
+   shift (delvto) of every amplifier MOSFET from each sample and sets it with
+   alter in the re-enable deck.
+
+Deck run outside signoff drew another sample
+   A stability deck that signoff wrote gave a loop error of -1.28 mV when
+   ngspice ran it alone and 4.29 mV under signoff (tt, sample 1). signoff starts
+   ngspice with its own start-up file, found through SPICE_USERINIT_DIR, which
+   sets ngbehavior=hsa among other things, and the mismatch expressions draw
+   differently without it. ``make offset-sign`` points SPICE_USERINIT_DIR at the
+   start-up file that signoff wrote for the same run.

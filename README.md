@@ -58,13 +58,21 @@ them. The trim code is found at 27 C and 1.8 V for each die and held.
 | recovery to within 1% | 5 us (stretch 2 us) | 2.32 us | ss_cold |
 | phase margin, held phase, 0 and 1 mA | 45 deg | 55.7 deg | ff_hot, 0 mA |
 | phase margin at 0.1 mA (own row) | 45 deg | 65.7 deg | ff_hot |
-| enable to power-good into 3 kohm | 20 us | 13.80 us | ss_cold |
+| enable to power-good into 3 kohm | 20 us | 14.00 us | ss_cold |
 | output error after power-good | 2% | 0.68% (1.13% on mismatch samples) | ss_cold (tt sample 4) |
-| power-down input current | 2 uA | 0.0095 uA | ff_hot |
+| power-down input current | 2 uA | 0.0099 uA | ff_hot |
 | no-load input current | 500 uA | 182.3 uA | tt |
 | efficiency at 1.8 V, 1 mA (stretch) | 70% | 74.1% | tt |
 | amplifier offset and gain error at fb, 6 samples (own row) | 6 mV | 4.29 mV | tt sample 1 |
-| re-enable after en low for 0.1 and 1 us (own rows) | 2% error, 3% peak | not met: 2.44% and 4.60% (see pending) | ss_cold, 1 us |
+| re-enable after en low for 0.3 and 1 us (own rows) | 2% error, 3% peak | 0.45% and 0.07% | ss_cold, 1 us; ff_hot, 0.3 us |
+| 40 ns low pulse on en in READY at 1 mA (own rows) | 1% output, no fall of pgood or ready | 0.65%, none | ss_cold |
+| en filter: longest low pulse ignored, shortest that acts (own rows) | 50 ns, 200 ns | 72.5 ns, 133.4 ns | ff_hot, ss_cold |
+
+The rows of the re-enable, the en glitch and the en filter, and the function,
+wake-up and power-down rows, come from `signoff sim` runs of their benches at
+the three corners (power-down at ff_hot) after the en filter was added. The
+filter delays the wake-up by 83 to 174 ns, so pgood comes one clock later at tt
+and ss_cold. The other figures are from the last whole run.
 
 The phase margin is specified on the extracted amplifier and is shown here on
 its schematic, since the amplifier is not drawn yet. The power-down current does
@@ -92,6 +100,12 @@ prints.
 The typical wake-up (trim at 27 C, then wake-up into 3 kohm) with its figures:
 
     make wake
+
+The re-enable at no load and 1.95 V with the amplifier's offset forced to each
+sign (the most positive and most negative of 30 samples of the held loop at
+tt), outside CI:
+
+    make offset-sign
 
 The tests, as CI runs them (build from source, unit tests of the measurements,
 then the whole sign-off):
