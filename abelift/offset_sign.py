@@ -91,16 +91,19 @@ def printed(log):
 
 
 def ngspice(folder, deck, init):
+    """Start ngspice on a deck that signoff wrote, with the start-up file that signoff wrote beside it."""
     log = folder / (Path(deck).stem + ".log")
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(init))
-    process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, env=env,
-                               stdout=log.open("w"), stderr=subprocess.STDOUT)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(Path(init).resolve()))
+    with log.open("w") as output:
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, env=env,
+                                   stdout=output, stderr=subprocess.STDOUT)
     return process, log
 
 
 def finished(process, log):
+    code = process.wait()
     text = log.read_text()
-    if process.wait() != 0 or re.search(r"^\s*(Error|Fatal)\b", text, re.M):
+    if code != 0 or re.search(r"^\s*(Error|Fatal)\b", text, re.M):
         raise SampleError(f"ngspice failed, see {log}")
     return text
 
@@ -166,7 +169,7 @@ def main(argv=None):
                 raise SampleError(f"sample {sample}: no shift printed for {missing}") from None
 
         # NOMINAL RE-ENABLE, THEN THE SAME DECK WITH EACH SAMPLE'S SHIFTS
-        signoff("reenable", "--corner", "tt", "--at", "vdd=1.95", "--out", str(out / "reenable"))
+        signoff("reenable", "--corner", "tt", "--at", "vdd=1.95", "--at", "offtime=1e-6", "--out", str(out / "reenable"))
         nominal = one(f"{out}/reenable/spec/reenable/tt_*")
         runs = []
         for sample in chosen:

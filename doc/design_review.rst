@@ -119,7 +119,10 @@ and by ``signoff/pending``.
        the highest in BIAS and in SOFTSTART (row ``reenable_peak`` at every
        corner, 1.95 V at ff_hot). ``make offset-sign`` runs the re-enable at
        1.95 V and tt with the amplifier of the most positive and the most
-       negative of 30 offset samples, outside CI.
+       negative of 30 offset samples, outside CI. On the schematic, with
+       +4.42 and -2.49 mV of loop error before en fell, the highest output
+       stayed 0.9 mV under the settled output in BIAS and 18 to 25 mV under
+       it in SOFTSTART.
    * - R2-2
      - Breaking the loop only at fb leaves the fast Aa path closed, so the
        margin read there can pass a poorly damped loop.
