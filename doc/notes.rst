@@ -86,6 +86,53 @@ Output switch starved at light load at ss_cold
    the output collapse to 0.5 to 0.9 V. That collapse was not diagnosed; it may
    be a latch of the first stage after its output sits at ground for long.
 
+Lock-up after an overdrive
+   After a 50 uA bench source held the output at 3.3 V at no load, a 1 mA load
+   took it to 0.05 V at tt and 0.07 V at ss_cold, where it stayed, enabled. At
+   ff_hot it fell to 0.67 V and was still at 2.78 V 6 us later. During the
+   overdrive n1 sat at vss and gdfc relaxed to d1. When the load came, n1 rose
+   and kicked gdfc to 1.55 V, so xmdfc held n1 at 0.6 V, and xmzr could
+   discharge gdfc only at its bias current, which comes from the switch
+   replica and was zero with both switches off. A floor on the replica, a
+   clamp that holds n1 just below its no-load level, and a mirror image of xmzr
+   (xmzq) that pulls a high gdfc back as hard as a low one removed the lock-up.
+   The overdrive bench now recovers within 1% in 1.2 to 1.4 us at every corner.
+   The same mechanism explains the collapse recorded below for the too-strong
+   gate preset.
+
+Narrow bias mirrors kept their current
+   Bias mirrors of W=1, L=2 against a W=4, L=2 diode carried the same 23 nA as
+   the W=2 devices that they replaced, because of the narrow-width effect. The
+   damping conductance doubled, and the no-load phase margin fell from 61.3 to
+   45.0 deg at tt and from 55.7 to 40.5 deg at ff_hot. Halving W/L at a constant
+   width (W=2, L=4) restored 62.8 and 58.6 deg.
+
+First stage too weak after saturation
+   With the clamp and the symmetric conductance the output still dipped to
+   2.67 V at tt after the overdrive. A1's 5.6 uA tail could not lift n1 by
+   0.45 V while gdfc followed n1 and xmdfc sank the difference. A tail boost
+   driven by the output's falling slope (1 pF into a diode, four times that
+   into the tail) raised the dip to 2.74 V. As a small-signal derivative path
+   it also raised the 1 mA phase margin from 63.8 to 76.2 deg at tt and cut the
+   load-step recovery at ss_cold from 2.32 to 1.12 us, while the undershoot
+   rose from 125 to 145 mV.
+
+Slope-driven injection into n1 engaged too late
+   A path that lifted n1 in proportion to the output's fall above 0.5 V/us was
+   meant to start the second stage while the output fell from 3.3 V after the
+   overdrive. It engaged only as the output crossed 3.0 V, because its diode
+   node lagged the slope during the 100 ns load edge and the tail boost sent
+   its extra current to d1 while A1 was still saturated. The dip moved only
+   from 2.737 to 2.745 V at tt, so the path was removed. The overdrive dip stays
+   open (signoff/pending).
+
+Return step taken before the output had settled
+   The first load-release bench brought the 1 mA load back 4 us after the
+   release, while the output was still about 75 mV high because only the
+   divider discharges it at no load. The loop was then saturated off, and the
+   return dipped 338 to 343 mV. Taken 10 us after the release, once the output
+   has settled at no load, the same circuit dips 259 to 292 mV (ss_cold worst).
+
 Divider, comparator, bias and soft-start
 ----------------------------------------
 
@@ -154,6 +201,14 @@ Re-enable from a stale feedback level
    error over the three corners and both off-times. The divider's ratio now
    moves by 1.27% at 20 MHz at ss_cold (0.93% before), because the bottom
    switch is in series with the capacitor.
+
+Trim steps grew towards code 15
+   The trim segments sit in the lower leg, so the output follows 1/Rbot and a
+   step grows as Rbot shrinks. With a 1.11 kohm unit the steps ran from 0.47%
+   at code 0 to 0.61% at code 15 at ss_cold, over the 0.6% that keeps the trim
+   within half an LSB of the target. A unit of about 1.05 kohm (L=2.1 um), with
+   the main lower resistors lengthened to keep code 8 at 3.00 V, gives 0.45 to
+   0.58% at every corner.
 
 Whole converter
 ---------------
