@@ -83,8 +83,7 @@ Output switch starved at light load at ss_cold
    cut the phase margin at ff_hot with no load from 56 to 43 deg. Ten times
    stronger, it left Ml2 at about 16 uA and the output ran up to 3.15 V at
    ss_cold and 3.43 V at ff_hot with no load. After that run-up a 1 mA load made
-   the output collapse to 0.5 to 0.9 V. That collapse was not diagnosed; it may
-   be a latch of the first stage after its output sits at ground for long.
+   the output collapse to 0.5 to 0.9 V, by the lock-up of the next note.
 
 Lock-up after an overdrive
    After a 50 uA bench source held the output at 3.3 V at no load, a 1 mA load
@@ -97,7 +96,7 @@ Lock-up after an overdrive
    clamp that holds n1 just below its no-load level, and a mirror image of xmzr
    (xmzq) that pulls a high gdfc back as hard as a low one removed the lock-up.
    The overdrive bench now recovers within 1% in 1.2 to 1.4 us at every corner.
-   The same mechanism explains the collapse recorded below for the too-strong
+   The same mechanism explains the collapse recorded above for the too-strong
    gate preset.
 
 Narrow bias mirrors kept their current
