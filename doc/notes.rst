@@ -83,7 +83,7 @@ Output switch starved at light load at ss_cold
    cut the phase margin at ff_hot with no load from 56 to 43 deg. Ten times
    stronger, it left Ml2 at about 16 uA and the output ran up to 3.15 V at
    ss_cold and 3.43 V at ff_hot with no load. After that run-up a 1 mA load made
-   the output collapse to 0.5 to 0.9 V, by the lock-up of the next note.
+   the output collapse to 0.5 to 0.9 V through the lock-up of the next note.
 
 Lock-up after an overdrive
    After a 50 uA bench source held the output at 3.3 V at no load, a 1 mA load
