@@ -89,10 +89,11 @@ prints.
 | path | contents |
 |---|---|
 | `cir/` | one SPICE subcircuit a block, and the top `abelift.sp` |
-| `rtl/sequencer.sv` | wake-up sequencer, co-simulated in ngspice through d_cosim and Icarus |
+| `rtl/sequencer.sv` | wake-up sequencer, co-simulated in ngspice through d_cosim and a Verilator library that ngspice's vlnggen builds; Icarus builds it for the logic's own benches |
 | `benches/` | ngspice testbenches: whole circuit, stability, doubler, and block benches in `block/` |
+| `tests/` | unit tests of the measurements, and the planted faults in `faults/` |
 | `abelift/` | Python measurements that the benches' post scripts use |
-| `signoff/` | sign-off configuration, the locked limits and the list of open items |
+| `signoff/` | sign-off configurations (the converter, and the amplifier alone), the locked limits and the list of open items |
 | `doc/` | design review, design notes |
 
 ## Commands
