@@ -41,12 +41,14 @@ xmlo3 n1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
 
 * FIRST-STAGE CLAMP
 * While the output is held above target n1 would fall to vss, and the load that follows would find it
-* a volt below its working level. A copy of the second-stage device compares n1 with 0.1 uA; below
-* that the clamp takes tail current into n1, so the second stage stays at the edge of conduction and
-* d1 stays balanced. At no load the second stage carries 0.23 to 0.31 uA, so the clamp is off there.
-xmqc qc n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=3 as=3 pd=13 ps=13 $ copy of xmcsl
-xmqp qc pb vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=5 ad=0.5 as=0.5 pd=3 ps=3 $ 1/10 of pb
-xmqn tail qc n1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5 $ gate near vss while the copy carries more
+* a volt below its working level. Two copies of the second-stage device compare n1 with 0.1 uA, so
+* the clamp takes tail current into n1 only once the second stage carries under 50 nA, a fifth of its
+* no-load current. Tripping nearer the no-load current let mismatch engage it at no load and run the
+* output up.
+xmqc1 qc n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=3 as=3 pd=13 ps=13 $ copies of xmcsl
+xmqc2 qc n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=3 as=3 pd=13 ps=13
+xmqp qc pb vh vh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=2 as=2 pd=9 ps=9 $ 1/10 of pb; full width, since W=1 carried 1.7 times its share
+xmqn tail qc n1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5 $ gate near vss while the copies carry more
 
 * DAMPING-FACTOR CONTROL
 * The fourth output unit has its gate on cdfc and on the conductance of xmzr and xmzq to d1. Above the corner

@@ -35,6 +35,9 @@ xmv1 fwell ssref fb fwell sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 p
 xmv2 fwell fb ssref fwell sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 xgfp gf follow fwell fwell sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3    $ minimum, drives one gate
 xgfn gf follow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* The pair only pulls the well up, so it is tied to ssref while following. A well left near vout from
+* OFF would otherwise raise the follow PMOS's threshold and leave a dead band above the NMOS's range.
+xmvr ssref gf fwell fwell sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5    $ small, resets the well within BIAS
 
 * FOLLOW SWITCH
 xmfp ssref gf fb fwell sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21    $ passes fb above about 0.9 V
