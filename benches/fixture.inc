@@ -31,4 +31,15 @@ xdut vin 0 vout vref clk en trim0 trim1 trim2 trim3 pgood ready abelift
 .func compliance(v) {min(1, max(0, v/2.5))}
 cpgood pgood 0 1p
 cready ready 0 1p
-btrim vout 0 i=(1-vsel)*1m*compliance(v(vout))
+
+* TRIM RUN START
+* In the trim run alone (vsel = 0) vout is held at 3.0 V and the soft-start node at vref, each
+* through 1 kohm. fb would otherwise still be on its way down from vout when SOFTSTART begins,
+* because the divider is open in power-down. At tload, just after regulate, the vout hold gives
+* way to the 1 mA load. The reference hold stays, as the bypass switch does in READY.
+.param tload=2.1u
+.csparam tload={tload}
+.func handover(t) {min(1, max(0, (t - tload)/100n))}
+bhold vout 0 i=(1-vsel)*(1 - handover(time))*(v(vout) - 3.0)/1k
+bholdref xdut.ssref 0 i=(1-vsel)*(v(xdut.ssref) - vref)/1k
+btrim vout 0 i=(1-vsel)*1m*handover(time)*compliance(v(vout))

@@ -25,8 +25,11 @@ and by ``signoff/pending``.
      - Trim and measurement windows open only after ready plus 2 us. The CPU
        budget was recomputed for the longer runs.
      - Production trim in every whole-circuit bench (``benches/trim.inc``),
-       which fails the run when ready comes late and prints ``trim_code``,
-       ``trim_ready_us`` and ``untrimmed_pct``. Row ``trim_code_typical`` on the startup bench.
+       which fails the run when regulate comes after the trim load or the
+       output still moves in its window, and prints ``trim_code``,
+       ``trim_regulate_us`` and ``untrimmed_pct``. Every bench's own window
+       opens after ready plus 2 us. Row ``trim_code_typical`` on the startup
+       bench.
    * - DR-2
      - The stability bench fed the held top plate through a large resistor,
        which drops 104 V at 1 mA, while a small one shunts Cf out of the loop.
