@@ -1,6 +1,6 @@
 CONFIG := signoff/abelift.toml
 
-.PHONY: all unit signoff wake test clean
+.PHONY: all unit signoff wake test crossings mismatch clean
 
 all: build/sequencer.so build/sequencer.vvp
 
@@ -27,6 +27,28 @@ signoff: all
 # typical wake-up alone, while designing
 wake: all
 	signoff sim $(CONFIG) startup --corner tt
+
+# RUNS OUTSIDE CI
+# Each block's shortest bench at the crossings of the ranges, and a longer mismatch run. Every
+# figure is printed and kept in build/, misses too.
+CROSSINGS := ss_cold_low,ff_hot_1v7_high,ss_cold_1v95
+CROSSING_BENCHES := doubler stability divider pgood sequencer_smoke ripple
+JOBS ?= 2
+
+crossings: all
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim runs/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+	    --out build/crossings/$$bench \
+	    | tee build/crossings/$$bench.log; \
+	done
+
+mismatch: all
+	mkdir -p build/mismatch
+	signoff sim runs/mismatch.toml regulation --corner tt --samples 30 --at vdd=1.8 -j $(JOBS) \
+	  --out build/mismatch/regulation | tee build/mismatch/regulation.log
+	signoff sim runs/mismatch.toml startup --corner tt --samples 30 -j $(JOBS) \
+	  --out build/mismatch/startup | tee build/mismatch/startup.log
 
 test: all unit signoff
 	@echo "Open items (signoff/pending):"

@@ -53,9 +53,7 @@ xmzs d1 zs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
 xmcsl xal n1 ftl vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=3 as=3 pd=13 ps=13 $ strong inversion at 1 mA, so the crossover rises less than gm of Ml2
 xmftl ftl sell vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21 $ select footer
 xmcgl gl vc xal vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=6 as=6 pd=25 ps=25 $ cascode, also the current buffer of Aa
-* 1:50 mirror with Ml2, so the second stage slews the incoming gate with 20 uA at 1 mA. At 1:150 it had
-* 6.7 uA, the gate took most of the phase to settle and the ripple was 64 mV at tt.
-xmldl gl gl vh vh sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
+xmswl gl sellb gd vh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=41 ps=41 $ to the shared load while selected
 xmsl1 gl sell vh vh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9 $ SL1
 * Keep the cascode node biased while deselected, so cal needs no recharge at the next selection.
 xmkal xal sellb kal vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
@@ -65,10 +63,16 @@ xmkbl kal nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 xmcsr xar n1 ftr vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=3 as=3 pd=13 ps=13
 xmftr ftr selr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
 xmcgr gr vc xar vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=6 as=6 pd=25 ps=25
-xmldr gr gr vh vh sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
+xmswr gr selrb gd vh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=41 ps=41
 xmsr1 gr selr vh vh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9 $ SL2
 xmkar xar selrb kar vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 xmkbr kar nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
+
+* SHARED SECOND-STAGE LOAD
+* One diode load serves whichever side is selected, so both halves regulate on the same device and
+* no threshold mismatch steps their levels apart. As a 1:50 mirror with Ml2 it lets the second stage
+* slew the incoming gate with over 20 uA at 1 mA.
+xmld gd gd vh vh sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
 
 * ACTIVE FEEDBACK Aa
 * cal and car return the output into the cascode node of their own side, which passes it to the gate.

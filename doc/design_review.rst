@@ -82,8 +82,9 @@ and by ``signoff/pending``.
      - serious
      - Droop budgeted from the switch's Vsd, gap 5 ns, half-to-half step
        4 mV, and the fast path corrects within the phase.
-     - ``benches/ripple.sp`` at every corner (row ``ripple``). The
-       ss/low-capacitance crossing is a make target outside CI.
+     - ``benches/ripple.sp`` at every corner (row ``ripple``) and on 6
+       fixed-seed mismatch samples at tt (row ``ripple_mismatch``). The
+       ss/low-capacitance crossing is run outside CI by ``make crossings``.
    * - DR-8
      - With the clock stopped in READY the output falls, but pgood waits for
        four clock edges and stays high.
@@ -132,6 +133,5 @@ and by ``signoff/pending``.
      - serious
      - The amplifier's 3-sigma offset plus finite-gain error is budgeted at
        6 mV at fb.
-     - Row ``amplifier_offset`` (6 fixed-seed samples of the held loop at tt)
-       and row ``startup_mismatch``. Mismatch at ss and ff is not run
-       (pending).
+     - Row ``amplifier_offset`` (6 fixed-seed samples of the held loop at
+       every corner) and row ``startup_mismatch``.

@@ -98,6 +98,21 @@ then the whole sign-off):
 
     make test
 
+Two longer runs are kept out of CI, and each prints every figure and keeps its
+runs in `build/`:
+
+    make crossings
+    make mismatch
+
+`make crossings` runs each block's shortest bench (doubler, stability, divider,
+pgood, sequencer and the whole-circuit ripple) at three crossings of the
+specification's ranges. They are the corners of `runs/crossings.toml`, which
+includes the sign-off configuration and adds them. `make mismatch` runs the
+trimmed output at 1 mA (regulation bench) and the error after power-good
+(startup bench) on 30 fixed-seed samples at tt, and prints their worst, mean
+and mean plus or minus 3 sigma through the rows of `runs/mismatch.toml`. It
+takes about 60 whole-circuit runs.
+
 ## Sign-off
 
 The project needs the `signoff` command, which runs the benches at the three
