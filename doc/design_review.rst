@@ -27,8 +27,11 @@ and by ``signoff/pending``.
      - Trim and measurement windows open only after ready plus 2 us. The CPU
        budget was recomputed for the longer runs.
      - Production trim in every whole-circuit bench (``benches/trim.inc``),
-       which fails the run when ready comes late and prints ``trim_code``,
-       ``trim_ready_us`` and ``untrimmed_pct``. Row ``trim_code_typical`` on the startup bench.
+       which fails the run when regulate comes after the trim load or the
+       output still moves in its window, and prints ``trim_code``,
+       ``trim_regulate_us`` and ``untrimmed_pct``. Every bench's own window
+       opens after ready plus 2 us. Row ``trim_code_typical`` on the startup
+       bench.
    * - DR-2
      - The stability bench fed the held top plate through a large resistor,
        which drops 104 V at 1 mA, while a small one shunts Cf out of the loop.
@@ -83,8 +86,9 @@ and by ``signoff/pending``.
      - serious
      - Droop budgeted from the switch's Vsd, gap 5 ns, half-to-half step
        4 mV, and the fast path corrects within the phase.
-     - ``benches/ripple.sp`` at every corner (row ``ripple``). The
-       ss/low-capacitance crossing is a make target outside CI.
+     - ``benches/ripple.sp`` at every corner (row ``ripple``) and on 6
+       fixed-seed mismatch samples at tt (row ``ripple_mismatch``). The
+       ss/low-capacitance crossing is run outside CI by ``make crossings``.
    * - DR-8
      - With the clock stopped in READY the output falls, but pgood waits for
        four clock edges and stays high.
@@ -137,9 +141,8 @@ and by ``signoff/pending``.
      - serious
      - The amplifier's 3-sigma offset plus finite-gain error is budgeted at
        6 mV at fb.
-     - Row ``amplifier_offset`` (6 fixed-seed samples of the held loop at tt)
-       and row ``startup_mismatch``. Mismatch at ss and ff is not run
-       (pending).
+     - Row ``amplifier_offset`` (6 fixed-seed samples of the held loop at
+       every corner) and row ``startup_mismatch``.
    * - DR2-3
      - A re-enable bench with en low for exactly 100 ns sits where a 100 ns
        en filter may ignore the pulse at one corner and graze it at another,
