@@ -4,7 +4,7 @@ SHELL := bash
 CONFIG := signoff/abelift.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all unit signoff wake offset-sign test crossings mismatch clean
+.PHONY: all unit signoff wake offset-sign test crossings mismatch duty clean
 
 all: build/sequencer.so build/sequencer.vvp
 
@@ -57,6 +57,12 @@ mismatch: all
 	  --out build/mismatch/regulation | tee build/mismatch/regulation.log
 	signoff sim runs/mismatch.toml startup --corner tt --samples 30 -j $(JOBS) \
 	  --out build/mismatch/startup | tee build/mismatch/startup.log
+
+# whole-circuit ripple at the ends of the clock's duty range, at ss_cold and its low-passive crossing
+duty: all
+	mkdir -p build/duty
+	signoff sim runs/crossings.toml ripple --corner ss_cold,ss_cold_low --at duty=0.4,0.6 --samples 0 \
+	  -j $(JOBS) --out build/duty/ripple | tee build/duty/ripple.log
 
 test: all unit signoff
 	@echo "Open items (signoff/pending):"

@@ -2,6 +2,7 @@
 * vsel is 0 for the production trim run (1.8 V, 1 mA, 27 C) and 1 for the bench's own run at the corner
 .param vdd=1.8 vref=1.2
 .param code=8 vsel=0
+.param duty=0.5
 .param vsup={vsel*vdd+(1-vsel)*1.8}
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
@@ -9,7 +10,8 @@
 vvin vin 0 {vsup}
 vvref vrefs 0 {vref}
 rvref vrefs vref 2k
-vclk clks 0 pulse(0 {vsup} 0 1n 1n 99n 200n)
+* The trim run keeps the tester's 50% clock, and the bench's own run takes duty.
+vclk clks 0 pulse(0 {vsup} 0 1n 1n {(vsel*duty+(1-vsel)*0.5)*200n-1n} 200n)
 rclk clks clk 1k
 vtrim0 t0s 0 {bit0*vsup}
 vtrim1 t1s 0 {bit1*vsup}
@@ -37,7 +39,7 @@ cready ready 0 1p
 * through 1 kohm. fb would otherwise still be on its way down from vout when SOFTSTART begins,
 * because the divider is open in power-down. At tload, just after regulate, the vout hold gives
 * way to the 1 mA load. The reference hold stays, as the bypass switch does in READY.
-.param tload=2.1u
+.param tload=2.5u
 .csparam tload={tload}
 .func handover(t) {min(1, max(0, (t - tload)/100n))}
 bhold vout 0 i=(1-vsel)*(1 - handover(time))*(v(vout) - 3.0)/1k

@@ -8,9 +8,8 @@ xmcas1 vc vc vcm vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=
 xmcas2 vcm vcm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
 
 * ADAPTIVE BIAS
-* The tail takes 1/400 of the switch current (1/2400 into pb, times 6). A larger share closes a positive
-* loop through the common mode of A1 (tail, mirror error, n1, gate, replica). With a 10% mirror error
-* its gain passed 1 at twice this share.
+* The tail takes only 1/400 of the switch current (1/2400 into pb, times 6), because the adaptive bias
+* closes a positive loop through the common mode of A1 (tail, mirror error, n1, gate, replica).
 xmrepl ra gl tl vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ 1/300 of Ml2, same gate and source
 xmrepr ra gr tr vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3 $ 1/300 of Mr2
 xmra ra ra vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
@@ -18,6 +17,11 @@ xmrb pb ra vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 
 * The floor keeps the replica's paths biased with both output switches off, so the amplifier has no
 * zero-current state. It comes from pb, which is off in power-down.
 xmfl ra pb vh vh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.5 as=0.5 pd=3 ps=3 $ 0.1 uA at tt, a fifth of the replica at no load
+
+* MINIMUM LOAD
+* At no load the output switch would carry only the divider current, so the adaptive bias and the
+* second stage idle and a 1 mA load dips the output by over 300 mV. A fixed sink keeps them biased.
+xmml vout nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81 $ 20 uA at tt, off in power-down
 
 * FIRST STAGE A1
 xmtail tail pb vh vh sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 ad=12 as=12 pd=49 ps=49 $ 6 uA, keeps the n1 pole above the 1 mA crossover
@@ -30,7 +34,7 @@ xmbs bst nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
 xmbt tail bst vh vh sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17 $ 0.5 uA at rest
 xmin1 d1 inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81 $ 160 um2 for offset, long for DC gain
 xmin2 n1 inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
-* Mirror from equal units only. A W=1 output against a W=2 diode missed by 10% and gave 7.5 mV of offset.
+* Mirror from equal units only, because a narrow device misses its ratio.
 xmld1 d1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5 $ strong inversion, low gm against the input pair
 xmld2 d1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
 xmld3 d1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
@@ -43,8 +47,7 @@ xmlo3 n1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
 * While the output is held above target n1 would fall to vss, and the load that follows would find it
 * a volt below its working level. Two copies of the second-stage device compare n1 with 0.1 uA, so
 * the clamp takes tail current into n1 only once the second stage carries under 50 nA, a fifth of its
-* no-load current. Tripping nearer the no-load current let mismatch engage it at no load and run the
-* output up.
+* no-load current, so mismatch cannot engage it at no load.
 xmqc1 qc n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=3 as=3 pd=13 ps=13 $ copies of xmcsl
 xmqc2 qc n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 ad=3 as=3 pd=13 ps=13
 xmqp qc pb vh vh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=2 as=2 pd=9 ps=9 $ 1/10 of pb; full width, since W=1 carried 1.7 times its share
@@ -55,15 +58,14 @@ xmqn tail qc n1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5 $ g
 * it is diode connected and loads n1 with its gm, so A1 is flat there without a Miller capacitor;
 * below, n1 keeps the full DC gain. The corner is the closed-loop doublet, so it follows the load:
 * about 40 kHz at no load, where the crossover is near 130 kHz, and 250 kHz at 1 mA, so the error
-* after a load step settles in about 2 us. A fixed corner at 160 kHz left 32 deg at no load.
+* after a load step settles in about 2 us.
 xmdfc n1 gdfc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5 $ mid-band gain of A1 near 6
 xcdfc gdfc n1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
 xmrz rz ra vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.5 as=0.5 pd=3 ps=3 $ 1/16 of the replica
 xmpz rz rz vh vh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 * xmzr, biased from d1, pulls gdfc up hard when gdfc falls below d1 but passes only its bias current
 * the other way, so gdfc left high by a long excursion of n1 would hold n1 down through xmdfc. xmzq is
-* its mirror image, biased from gdfc, so the conductance is symmetric in large signal. Their bias
-* sources have half the former W/L, so the pair keeps about the former small-signal conductance.
+* its mirror image, biased from gdfc, so the conductance is symmetric in large signal.
 xmz1 zg rz vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5 $ 0.1 uA at 1 mA
 xmz2 zt rz vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
 xmz3 zq rz vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
@@ -72,7 +74,7 @@ xmzr gdfc zg d1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
 xmzqd zq zq gdfc vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
 xmzq d1 zq gdfc vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
 * xmzs takes the current of xmzd back out of d1. The stack xmst, xmsd gives xmz2 the drain voltage of
-* xmz1; with xmz2 straight into a diode the two differed by half and left 2.7 mV of offset at ff_hot.
+* xmz1, so the returned current matches the injected one.
 xmst zt zt zs vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
 xmsd zs zs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
 xmzs d1 zs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3
@@ -111,8 +113,7 @@ xcar vout xar sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * FEEDFORWARD
 * The falling select complement kicks the incoming gate down (0.05 pF against about 0.5 pF of gate).
-* It is kept this small because at no load the switch carries only the divider current. At 0.15 pF
-* it overdrove Ml2 at every selection at ff_hot with no load, and the output rose towards the top plate.
+* It is kept this small because at no load the switch carries only the divider current.
 xcffl sellb gl sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 0.05 pF
 xcffr selrb gr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
@@ -120,11 +121,8 @@ xcffr selrb gr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * For about 50 ns after each selection a PMOS follower from vf pulls the incoming gate from vh towards
 * vpre, the gate level at which a copy of Ml2 carries 2 uA. The clamp fades near vpre, so the gate
 * stops where Ml2 carries a few uA, under the divider current, whatever the load, and the level
-* tracks the PMOS threshold over corners. Without it the second stage carried 0.2 uA at no load and,
-* at ss_cold with 1.95 V, left both gates near vh for most of the phase, so the output crept up.
-* With 1 uA in the clamp at vpre the gate stopped where Ml2 carried more than the divider current,
-* and at ss_cold with 1.95 V the output ran up to 3.15 V at no load. Held on for the whole phase, the
-* clamp cut the phase margin at ff_hot with no load from 56 to 43 deg, hence the window.
+* tracks the PMOS threshold over corners. The clamp is on for a window only, because held on for the
+* whole phase it costs phase margin at no load.
 xmprd vpre vpre vh vh sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 m=50 ad=3 as=3 pd=13 ps=13 $ copy of Ml2 from units of the diode load
 xmprf vf vf vpre vh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=10 ad=2 as=2 pd=9 ps=9 $ follower reference, 20 times the clamp
 xmprs vf nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=2 ad=1 as=1 pd=5 ps=5 $ two unit devices, 2 uA at tt

@@ -21,15 +21,15 @@ xml2 x y vin vin sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * FIRST-STAGE FILTER
 * 1.2 Mohm from x to y sets a gain of about 40, so near the threshold x stays within a few hundred
-* mV of its switching level instead of swinging to a rail, and with 0.25 pF the stage averages the
-* 5 MHz ripple over about 0.4 us.
+* mV of its switching level instead of swinging to a rail, and with 0.5 pF the stage averages the
+* 5 MHz ripple over about 0.8 us.
 xrx1 x rx1 vss sky130_fd_pr__res_high_po w=0.35 l=200    $ 6 x 200 k
 xrx2 rx1 rx2 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrx3 rx2 rx3 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrx4 rx3 rx4 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrx5 rx4 rx5 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrx6 rx5 y vss sky130_fd_pr__res_high_po w=0.35 l=200
-xcx x vin sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2    $ 0.25 pF
+xcx x vin sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8    $ 0.5 pF
 
 * SECOND STAGE
 xm2 o2 x vin vin sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ matches the load at 1 uA, so x switches at the level of y

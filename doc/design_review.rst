@@ -4,11 +4,17 @@ Design review
 The plan was reviewed before design work by reviewers with no part in it, who
 worked concrete cases through it by hand from the kit's model cards. A second
 reading of the plan and the specification added three cases (R2-1 to R2-3).
-From the review of the changes after the first circuit, the en filter (DR2-3) is
-listed here since its benches exist.
-Each finding below was fixed in the plan and is covered by a bench or a row of
-``signoff/abelift.toml``. Whether a row is met today is shown by ``signoff run``
-and by ``signoff/pending``.
+After the first whole circuit, a reading of the changes to the plan added
+DR2-1 to DR2-5, and runs at the corners, on mismatch and at the pins found
+CM-1 to CM-6. The fixes for those added a block (the en filter), a first-stage
+clamp and a follow state of the soft-start. They were read against the
+specification, with simulations of their own, by a reviewer with no part in
+them, who found DR3-1 to DR3-3.
+
+Each finding below is covered by a bench or a row of ``signoff/abelift.toml``,
+or by the entry of ``signoff/pending`` that names the part still to be built.
+Whether a row is met today is shown by ``signoff run`` and by
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +163,122 @@ and by ``signoff/pending``.
        ``deglitch_acts`` and ``deglitch_no_runt``) and ``benches/deglitch.sp``,
        a 40 ns low pulse in READY at 1 mA (rows ``glitch_output``,
        ``glitch_pgood`` and ``glitch_ready``), at every corner.
+   * - DR2-1
+     - The model's droop, gap and step terms give about half the transistor
+       ripple at ff_hot and tt, because the incoming gate's settling after each
+       handover is missing.
+     - serious
+     - A handover term from an amplifier transient with the selects toggling,
+       the gap from a clock generator run and the capacitances from a MIM run
+       at the corner.
+     - Not built yet. The model and its row ``model_ripple`` are pending.
+   * - DR2-2
+     - At a 40/60 clock the long phase droops further, and the headroom falls
+       from 185 to about 138 mV.
+     - serious
+     - The doubler bench and the whole-circuit fixture take a duty parameter
+       (clock high time over the period).
+     - ``benches/doubler.sp`` at duty 0.4, 0.5 and 0.6 at every corner (rows
+       ``doubler_deficit`` and ``doubler_headroom``), and the planted fault
+       ``charge_switch_pwell`` (charge switches' p-well at VSS), which that
+       deficit row catches. ``make duty`` runs the whole-circuit ripple at
+       duty 0.4 and 0.6 at ss_cold, outside CI.
+   * - DR2-4
+     - With the extracted amplifier, the model, the flow and the faults, CI
+       would pass the 30 minutes that it aims at.
+     - serious
+     - The production trim starts from a held state (output held at 3.0 V,
+       soft-start node at vref) and reads the output from 10 to 11 us. Faults
+       run on short benches.
+     - ``benches/trim.inc`` fails the run when regulate comes after the trim
+       load or the output still moves in its window. The CI time of each
+       change is measured with ``time .ci/run``.
+   * - DR2-5
+     - The kit gives negative thermal noise for the fully-on 5 V switches of
+       each held phase, so the model's noise reads low.
+     - moderate
+     - Their contributions are replaced with the thermal noise of their
+       on-resistance, and the total is labelled an estimate.
+     - Not built yet. The model is pending.
+   * - CM-1
+     - After ready at no load, a bench source held the output at 3.3 V from
+       22 to 27 us, and a 1 mA load at 28 us took the output to 0 V at tt and
+       ss_cold, where it stayed, enabled. n1 kicked gdfc high through the
+       damping-factor-control capacitor, xmdfc held n1 down, and the
+       conductance that discharges gdfc was biased from the switch replica,
+       which carried no current with both switches off.
+     - serious
+     - A floor on the replica (xmfl), a first-stage clamp that holds n1 near
+       its working level, a mirror image of the damping conductance (xmzq)
+       so that a high gdfc is pulled back as hard as a low one, and a tail
+       boost driven by the output's falling slope.
+     - ``benches/overdrive.sp`` at every corner, rows ``overdrive_min``
+       (lowest output after the load, at least 2.91 V) and
+       ``overdrive_recovery`` (within 1% of the settled value in 5 us).
+       The lock-up is gone and recovery is met, while the dip misses 2.91 V
+       and stays in ``signoff/pending`` with its best figure.
+   * - CM-2
+     - A 1 mA to 0 release overshot by 4.4 to 4.6%, and a return to 1 mA a
+       few microseconds later dipped to 2.02 V at ss_cold.
+     - serious
+     - The fixes of CM-1. The return is taken after the output has settled
+       at no load, which is the case that the bench holds.
+     - ``benches/load_release.sp`` at every corner, rows
+       ``release_overshoot`` and ``return_undershoot`` (300 mV each).
+   * - CM-3
+     - After en low for 1 us at ss_cold the output overshot to 3.14 V
+       (``reenable_peak`` 4.60%, ``reenable_error`` 2.44%), because fb
+       floated up in OFF and the soft-start capacitor followed it.
+     - serious
+     - See DR-6.
+     - Rows ``reenable_peak`` and ``reenable_error`` as before, at every
+       corner.
+   * - CM-4
+     - The ripple row had no mismatch samples, and fixed-seed samples at tt
+       gave 37 to 47 mV against 26 mV without mismatch. Each half's second
+       stage regulated on its own diode load, so the loads' threshold
+       mismatch stepped the two halves' levels apart.
+     - serious
+     - One diode load (xmld) serves whichever second stage is selected.
+     - Row ``ripple_mismatch`` (6 fixed-seed samples at tt, 40 mV).
+   * - CM-5
+     - The amplifier's offset was run at tt only.
+     - minor
+     - None needed.
+     - Row ``amplifier_offset`` on 6 fixed-seed samples at every corner.
+   * - CM-6
+     - Nothing had been run where the ranges cross (ss with 1.7 V, -20 C and
+       low passives, ff with 1.7 V, 85 C and high passives, ss with 1.95 V
+       and -20 C), or on more than 6 mismatch samples.
+     - moderate
+     - ``make crossings`` and ``make mismatch``, outside CI.
+     - Figures in the README under runs outside CI. Misses are listed in
+       ``signoff/pending``.
+   * - DR3-1
+     - The first-stage clamp tripped near the second stage's no-load current,
+       so on mismatch samples at 1.95 V it engaged at no load and ran the
+       output up to 3.19 V.
+     - serious
+     - The clamp compares n1 through two copies of the second-stage device
+       with 0.1 uA from a full-width reference, so it trips at a fifth of the
+       no-load current.
+     - Row ``amplifier_offset_noload`` (held loop at no load and 1.95 V, 30
+       fixed-seed samples at every corner, 6 mV).
+   * - DR3-2
+     - At ss_cold the soft-start's follow switch had a dead band, and the
+       soft-start node stayed 70 mV from fb while following in BIAS.
+     - minor
+     - The follow switch's well (fwell) is tied to ssref while following.
+       The same reading deck then gave 25 mV.
+     - Rows ``reenable_peak`` and ``reenable_error``.
+   * - DR3-3
+     - Three 40 ns low pulses on en, 10 ns apart, add up in the en filter's
+       RC and power the converter down at ff and ss with 1.95 V. With 20 ns
+       between them they are ignored at ff, tt and ss.
+     - minor
+     - None. Such a burst holds en low for 120 of 140 ns, so for the filter
+       it is one pulse of the band of 50 to 200 ns, where either outcome is
+       allowed. The rule of 50 ns is for a single pulse.
+     - Rows ``deglitch_ignored`` and ``deglitch_acts`` (single pulses). The
+       burst was run on the filter with the clock generator's load, outside
+       the benches.

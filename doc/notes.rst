@@ -132,6 +132,16 @@ Return step taken before the output had settled
    return dipped 338 to 343 mV. Taken 10 us after the release, once the output
    has settled at no load, the same circuit dips 259 to 292 mV (ss_cold worst).
 
+Return step from no load
+   With the return taken after settling, the 0 to 1 mA step still dipped 299
+   to 325 mV once the first-stage clamp had been moved to a fifth of the
+   no-load current (``signoff run``, ss_cold worst). At no load the output
+   switch carried only the divider current, so the adaptive bias, the tail and
+   the damping corner all sat at their minimum when the load came. A 20 uA sink
+   from vout, mirrored from nb and off in power-down, keeps them biased. The
+   dip is now 171 to 173 mV at the three corners, and the no-load phase margin
+   rose from 58.0 to 66.9 deg (ff_hot worst).
+
 Divider, comparator, bias and soft-start
 ----------------------------------------
 
@@ -201,6 +211,18 @@ Re-enable from a stale feedback level
    moves by 1.27% at 20 MHz at ss_cold (0.93% before), because the bottom
    switch is in series with the capacitor.
 
+Power-good chatter at the cold slow crossing
+   At ss, 1.7 V and -20 C with low passives, the comparator's block bench with
+   a 0.1 mV/us ramp and 60 mV of ripple gave 6 edges (4 expected). The first
+   stage's 0.25 pF let o2 swing from 0.27 to 1.03 V on the ripple, and at the
+   rising crossing the tap-select switches kicked the tap 25 mV down, more
+   than the 18.5 mV hysteresis step, so pg_raw fell and rose again within
+   75 ns. The count also depended on the time step (one edge with a 0.2 ns
+   maximum step). With 0.5 pF on the first stage the same run gives 4 edges.
+   The bench of the row ramps at 1 mV/us to save time and gave 4 edges at that
+   crossing even with 0.25 pF, so the slow ramp was run by hand at the
+   crossings and corners.
+
 Trim steps grew towards code 15
    The trim segments sit in the lower leg, so the output follows 1/Rbot and a
    step grows as Rbot shrinks. With a 1.11 kohm unit the steps ran from 0.47%
@@ -218,6 +240,22 @@ Trim load drove the output negative
    the converter never woke. Every current load in the benches is now an
    electronic load that carries its set current above 2.5 V and falls to zero
    below.
+
+Trim load came before regulate
+   After the en filter was added, the held-start trim run reported that
+   regulate came after the trim load at tt and ss_cold (2.20 us against a load
+   at 2.1 us), so every whole-circuit bench at those corners gave no value. The
+   filter's delay of 74 to 133 ns moved the sequencer's first edge by one clock
+   at tt and ss_cold. The load now hands over at 2.5 us, one and a half clocks
+   after the latest regulate.
+
+Power-down operating point at ss_cold
+   With the minimum load added, the load-step bench at ss_cold failed its
+   operating point after the trim run's reset (gmin and source stepping both
+   failed), while a plain op of the same deck converged by source stepping.
+   Many nodes float in power-down. rshunt=1e12 in the simulator options lets
+   the same deck converge by gmin stepping, and adds about 3 pA to a node at
+   3 V. No whole run has been made with it yet.
 
 Icarus co-simulation stops at the trim's reset
    Every whole-circuit bench runs the production trim at 27 C and then resets
