@@ -255,7 +255,8 @@ Power-down operating point at ss_cold
    failed), while a plain op of the same deck converged by source stepping.
    Many nodes float in power-down. rshunt=1e12 in the simulator options lets
    the same deck converge by gmin stepping, and adds about 3 pA to a node at
-   3 V. No whole run has been made with it yet.
+   3 V. The clean-clone CI run of the same circuit then converged at every
+   corner.
 
 Icarus co-simulation stops at the trim's reset
    Every whole-circuit bench runs the production trim at 27 C and then resets

@@ -41,14 +41,12 @@ en  --> | clockgen        |------------------>| doubler           |--+  500 pF
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/abelift.toml` on the
-schematic (every block simulated from its SPICE netlist, with estimated junction
-areas and wire loads; nothing is drawn yet), made with the 20 uA minimum load
-and before rshunt=1e12 was added to the simulator options. "Worst" is the worst
-case over the corners tt, ss_cold and ff_hot, and over the mismatch samples
-where a row has them. The trim code is found at 27 C and 1.8 V for each die and
-held. In that run the load-step bench at ss_cold failed its power-down
-operating point, so its two rows show tt and ff_hot alone.
+Every figure below comes from the `signoff run signoff/abelift.toml` of a
+clean-clone `.ci/run` of commit 2b91e13, on the schematic (every block
+simulated from its SPICE netlist, with estimated junction areas and wire
+loads; nothing is drawn yet). "Worst" is the worst case over the corners tt,
+ss_cold and ff_hot, and over the mismatch samples where a row has them. The
+trim code is found at 27 C and 1.8 V for each die and held.
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -56,17 +54,20 @@ operating point, so its two rows show tt and ff_hot alone.
 | output after trim, no load, 1.7 and 1.95 V | 2.91 to 3.09 V | 3.0028 V | ss_cold, 1.95 V |
 | output after trim, 1 mA, 1.7 and 1.95 V | 2.91 to 3.09 V | 2.9972 V | ff_hot, 1.7 V |
 | output after trim, 1 mA, 6 mismatch samples | 2.91 to 3.09 V | 2.9949 V | tt sample 5 |
-| ripple at 1 mA | 40 mV p-p | 27.0 mV | ss_cold |
-| ripple at 1 mA, 6 mismatch samples (own row) | 40 mV p-p | 27.8 mV | tt sample 6 |
+| ripple at 1 mA | 40 mV p-p | 27.1 mV | ss_cold |
+| undershoot, 0.1 to 1 mA in 100 ns | 300 mV | 138.2 mV | ff_hot |
+| recovery to within 1% | 5 us (stretch 2 us) | 1.02 us | ss_cold |
+| ripple at 1 mA, 6 mismatch samples (own row) | 40 mV p-p | 27.9 mV | tt sample 6 |
 | phase margin, held phase, 0 and 1 mA | 45 deg | 66.9 deg | ff_hot, 0 mA |
 | phase margin at 0.1 mA (own row) | 45 deg | 71.6 deg | ff_hot |
 | enable to power-good into 3 kohm | 20 us | 14.00 us | ss_cold |
 | output error after power-good | 2% | 0.62% (0.71% on mismatch samples) | ss_cold (tt sample 4) |
-| power-down input current | 2 uA | 0.0102 uA | ff_hot |
+| power-down input current | 2 uA | 0.0119 uA | ff_hot |
 | no-load input current | 500 uA | 231.6 uA | tt |
+| efficiency at 1.8 V, 1 mA (stretch) | 70% | 72.7% | tt |
 | amplifier offset at fb, 6 samples a corner (own row) | 6 mV | -2.77 mV | tt sample 4 |
 | amplifier offset at no load and 1.95 V, 30 samples a corner (own row) | 6 mV | 4.36 mV | tt sample 23 |
-| re-enable after en low for 0.3 and 1 us (own rows) | 2% error, 3% peak | 0.073% and 0.065% | ss_cold, 1 us; ff_hot, 0.3 us |
+| re-enable after en low for 0.3 and 1 us (own rows) | 2% error, 3% peak | 0.074% and 0.065% | ss_cold, 1 us; ff_hot, 0.3 us |
 | 40 ns low pulse on en in READY at 1 mA (own rows) | 1% output, no fall of pgood or ready | 0.60%, none | ss_cold |
 | en filter: longest low pulse ignored, shortest that acts (own rows) | 50 ns, 200 ns | 72.5 ns, 133.4 ns | ff_hot, ss_cold |
 | lowest output after an overdrive at no load, then 1 mA (own row) | 2.91 V | 2.673 V, missed | ff_hot |
@@ -83,6 +84,7 @@ Rows of the specification that are not met, and parts that are not built yet
 (the drawn amplifier, the model, the sequencer's own bench and flow, the
 planted faults, the datasheet), are listed in `signoff/pending`, which CI
 prints, as are the runs outside CI that are not yet of the present circuit.
+That `.ci/run` took 19 min 54 s on 8 cores (152 CPU minutes).
 
 ## Files
 
