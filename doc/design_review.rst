@@ -129,10 +129,12 @@ Whether a row is met today is shown by ``signoff run`` and by
        the highest in BIAS and in SOFTSTART (row ``reenable_peak`` at every
        corner, 1.95 V at ff_hot). ``make offset-sign`` runs the re-enable at
        1.95 V and tt with the amplifier of the most positive and the most
-       negative of 30 offset samples, outside CI. On the schematic, with
-       +4.42 and -2.49 mV of loop error before en fell, the highest output
-       stayed 0.9 mV under the settled output in BIAS and 18 to 25 mV under
-       it in SOFTSTART.
+       negative of 30 offset samples, outside CI. On the schematic of this
+       revision (samples 23 and 4, +4.14 and -2.77 mV in the held loop,
+       +4.02 and -2.03 mV of loop error before en fell) the highest output
+       was at most 0.4 mV above the settled output in BIAS and 1.6 mV
+       (0.053%) above it in SOFTSTART, against 1.3 mV for the die without
+       mismatch: the output does not run up.
    * - R2-2
      - Breaking the loop only at fb leaves the fast Aa path closed, so the
        margin read there can pass a poorly damped loop.
@@ -182,7 +184,9 @@ Whether a row is met today is shown by ``signoff run`` and by
        ``doubler_deficit`` and ``doubler_headroom``), and the planted fault
        ``charge_switch_pwell`` (charge switches' p-well at VSS), which that
        deficit row catches. ``make duty`` runs the whole-circuit ripple at
-       duty 0.4 and 0.6 at ss_cold, outside CI.
+       duty 0.4 and 0.6 at ss_cold and ss_cold_low, outside CI: 37.4 and
+       37.7 mV at ss_cold, and 44.1 and 44.3 mV at ss_cold_low against 40 mV,
+       a miss listed in ``signoff/pending``.
    * - DR2-4
      - With the extracted amplifier, the model, the flow and the faults, CI
        would pass the 30 minutes that it aims at.
@@ -191,8 +195,13 @@ Whether a row is met today is shown by ``signoff run`` and by
        soft-start node at vref) and reads the output from 10 to 11 us. Faults
        run on short benches.
      - ``benches/trim.inc`` fails the run when regulate comes after the trim
-       load or the output still moves in its window. The CI time of each
-       change is measured with ``time .ci/run``.
+       load or the output still moves in its window. The quiescent bench, run
+       with the held start and with a full wake-up (a copy with the holds
+       removed and the window at 40 to 41 us) at tt, ss_cold, ff_hot and on
+       6 fixed-seed samples at tt, gave code 8 in every run, untrimmed errors
+       within 0.003 percentage points and input currents within 0.04 uA
+       (design notes, runs outside CI). The CI time of each change is measured
+       with ``time .ci/run``.
    * - DR2-5
      - The kit gives negative thermal noise for the fully-on 5 V switches of
        each held phase, so the model's noise reads low.
@@ -252,8 +261,11 @@ Whether a row is met today is shown by ``signoff run`` and by
        and -20 C), or on more than 6 mismatch samples.
      - moderate
      - ``make crossings`` and ``make mismatch``, outside CI.
-     - Figures in the README under runs outside CI. Misses are listed in
-       ``signoff/pending``.
+     - Figures in the design notes and the README under runs outside CI. On
+       30 samples the output at 1 mA spans 2.9929 to 3.0054 V (sigma
+       3.46 mV) and the error after pgood is at most 0.870%. At ss_cold_low the
+       doubler's headroom is 118 mV at duty 0.4 and 0.6 against 130 mV, a miss
+       listed in ``signoff/pending``; every other crossing figure is met.
    * - DR3-1
      - The first-stage clamp tripped near the second stage's no-load current,
        so on mismatch samples at 1.95 V it engaged at no load and ran the

@@ -302,3 +302,82 @@ Deck run outside signoff drew another sample
    sets ngbehavior=hsa among other things, and the mismatch expressions draw
    differently without it. ``make offset-sign`` points SPICE_USERINIT_DIR at the
    start-up file that signoff wrote for the same run.
+
+Runs outside CI
+---------------
+
+Figures of the longer runs that CI does not make, each from schematic
+simulations of the circuit of this revision, with the command that made them.
+Misses are recorded as they came.
+
+Crossings of the ranges
+   ``make crossings`` ran each block's shortest bench once at ss_cold_low (ss,
+   1.7 V, -20 C, low passives), ff_hot_1v7_high (ff, 1.7 V, 85 C, high
+   passives) and ss_cold_1v95 (ss, 1.95 V, -20 C), in that order below.
+
+   * Divider: output at trim codes 0, 8 and 15 of 2.8822, 2.9970 and
+     3.1122 V; 2.8878, 3.0012 and 3.1144 V; 2.8855, 3.0018 and 3.1181 V. The
+     smallest step between neighbouring codes is 0.447% (ff_hot_1v7_high) and
+     the largest 0.585% (ss_cold_1v95), inside 0.4 to 0.6%. The power-good
+     thresholds are 98.490, 98.509 and 98.496% rising and 96.983, 97.017 and
+     96.992% falling.
+   * Doubler at duty 0.4, 0.5 and 0.6: the deficit is met everywhere, worst
+     13.99 mV at ff_hot_1v7_high and duty 0.6 against 20 mV. The headroom is
+     missed at ss_cold_low: 118.13, 135.72 and 117.85 mV against 130 mV. It
+     is 166.4, 182.9 and 165.8 mV at ff_hot_1v7_high and 673 to 688 mV at
+     ss_cold_1v95. The miss stands in ``signoff/pending``.
+   * Power-good on a slow ramp: rising at 98.38% (worst, ss_cold_low), falling
+     at 96.81% (ss_cold_low), 4 edges at each crossing, delays of 0.48 to
+     0.59 us.
+   * Stability: phase margin 68.83 deg at 1 mA and 72.25 deg at 0.1 mA, both
+     worst at ss_cold_low; all figures lie between 68.8 and 80.0 deg.
+   * Sequencer: the same at all three, pgood at 13.851 us and ready at
+     17.051 us after en, pgood falling 0.68 to 0.74 ns after its cause, and
+     back 1.5 us after.
+   * Whole-circuit ripple at 1 mA and duty 0.5: 34.36 mV at ss_cold_low,
+     26.21 mV at ff_hot_1v7_high and 27.39 mV at ss_cold_1v95 against 40 mV,
+     each with the production trim at code 8.
+
+Whole-circuit ripple at the ends of the duty range
+   ``make duty`` ran the ripple bench at 1 mA with the clock's high time at 40
+   and 60% of the period. At ss_cold it gave 37.36 and 37.71 mV, and at
+   ss_cold_low 44.08 and 44.33 mV, against 40 mV (34.36 mV at ss_cold_low with
+   a 50% clock). The production trim chose code 8 in each run; ready came
+   17.0 to 17.2 us after en. The long phase droops further, as the doubler's
+   headroom at that crossing shows (118 mV against 130 mV at duty 0.4 and
+   0.6). Both misses stand in ``signoff/pending``.
+
+Thirty mismatch samples
+   ``make mismatch`` ran the regulation and startup benches on 30 fixed-seed
+   samples at tt. The trimmed output at 1 mA and 1.8 V has a mean of
+   2.99897 V and a sigma of 3.46 mV; the worst sample (11) gives 2.99287 V,
+   the samples span 2.9929 to 3.0054 V, and the mean plus or minus 3 sigma is
+   2.9886 to 3.0094 V, against 2.91 to 3.09 V. The output error after pgood
+   has a mean of 0.696% and a sigma of 0.117%; the worst sample (11 again)
+   gives 0.870%, and the mean plus 3 sigma is 1.047%, against 2%. Before trim
+   the samples span -0.242 to +0.332% of 3.00 V, and the production trim chose
+   code 8 on all but one, which took code 7. pg_raw rose once on every sample.
+
+Production trim from a held start against a full wake-up
+   The production trim run starts with the output held at 3.0 V and the
+   soft-start node at vref, applies the 1 mA load after regulate and reads the
+   output from 10 to 11 us. It was compared with a full wake-up: in a copy of
+   the project the two holds were removed from the fixture, the 1 mA load was
+   present from the start, and the trim window was moved to 40 to 41 us. The
+   quiescent bench was run with each at tt, ss_cold and ff_hot and on its 6
+   fixed-seed samples at tt (signoff sim, quiescent). Both gave code 8 in
+   every run. The untrimmed error differed by at most 0.003 percentage points
+   (-0.0159 against -0.0130% at tt, the largest), and the row's input current
+   by at most 0.04 uA in 213 to 266 uA. The six samples lie between -0.17 and
+   +0.04% before trim, so none sat near the half step (about 0.25%) where a
+   difference in the trim's reading would change the code; the held start's
+   window is the same settled loop, and reads within 0.003 percentage points
+   of the full wake-up.
+
+Re-enable with the offset forced to each sign
+   ``make offset-sign`` picked samples 23 and 4 of 30 at tt (+4.14 and
+   -2.77 mV in the held loop at 1 mA) and ran the no-load re-enable at 1.95 V
+   with en low for 1 us. With +4.02 and -2.03 mV of loop error before en fell,
+   the highest output was 0.4 and 0.0 mV above the settled output in BIAS and
+   1.6 mV (0.052 and 0.053%) above it in SOFTSTART; the die without mismatch
+   gave -0.1 and +1.3 mV.

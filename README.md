@@ -83,7 +83,7 @@ co-simulated as RTL (d_cosim with a Verilator library) and draws no current.
 Rows of the specification that are not met, and parts that are not built yet
 (the drawn amplifier, the model, the sequencer's own bench and flow, the
 planted faults, the datasheet), are listed in `signoff/pending`, which CI
-prints, as are the runs outside CI that are not yet of the present circuit.
+prints, as are the misses of the runs outside CI.
 That `.ci/run` took 19 min 54 s on 8 cores (152 CPU minutes).
 
 ## Files
@@ -115,11 +115,12 @@ then the whole sign-off):
 
     make test
 
-Two longer runs are kept out of CI, and each prints every figure and keeps its
-runs in `build/`:
+Three longer runs are kept out of CI, and each prints every figure and keeps
+its runs in `build/`:
 
     make crossings
     make mismatch
+    make duty
 
 `make crossings` runs each block's shortest bench (doubler, stability, divider,
 pgood, sequencer and the whole-circuit ripple) at three crossings of the
@@ -128,7 +129,27 @@ includes the sign-off configuration and adds them. `make mismatch` runs the
 trimmed output at 1 mA (regulation bench) and the error after power-good
 (startup bench) on 30 fixed-seed samples at tt, and prints their worst, mean
 and mean plus or minus 3 sigma through the rows of `runs/mismatch.toml`. It
-takes about 60 whole-circuit runs.
+takes about 60 whole-circuit runs. `make duty` runs the whole-circuit ripple
+with the clock's high time at 40 and 60% of the period at ss_cold and at the
+crossing ss_cold_low.
+
+### Figures of the runs outside CI
+
+All from schematic simulations of this revision; the design notes (runs
+outside CI) hold every figure.
+
+| run | figure | limit | result |
+|---|---|---|---|
+| `make mismatch`, regulation bench, 30 samples at tt | output at 1 mA after trim: mean, sigma, worst | 2.91 to 3.09 V | 2.99897 V, 3.46 mV, 2.99287 V (sample 11) |
+| `make mismatch`, startup bench, 30 samples at tt | error after pgood: mean, sigma, worst | 2% | 0.696%, 0.117%, 0.870% (sample 11) |
+| `make crossings`, divider | trim step, smallest and largest | 0.4 to 0.6% | 0.447% (ff_hot_1v7_high), 0.585% (ss_cold_1v95) |
+| `make crossings`, doubler | deficit, worst | 20 mV | 13.99 mV (ff_hot_1v7_high, duty 0.6) |
+| `make crossings`, doubler | headroom, worst | 130 mV | 117.85 mV at ss_cold_low, duty 0.6, missed (135.72 mV at duty 0.5) |
+| `make crossings`, pgood | rising and falling thresholds, edges | 98.2 to 98.8%, 96.7 to 97.3%, 4 | 98.38%, 96.81%, 4 (ss_cold_low) |
+| `make crossings`, stability | phase margin at 1 and 0.1 mA, worst | 45 deg | 68.83 deg, 72.25 deg (ss_cold_low) |
+| `make crossings`, ripple | ripple at 1 mA, worst | 40 mV | 34.36 mV (ss_cold_low) |
+| `make offset-sign`, re-enable at no load and 1.95 V, samples 23 and 4 of 30 at tt | highest output above the settled one in BIAS, in SOFTSTART | no run-up | 0.4 and 0.0 mV; 1.6 mV (0.053%) |
+| `make duty`, ripple | ripple at 1 mA, duty 0.4 and 0.6 | 40 mV | 37.36 and 37.71 mV at ss_cold; 44.08 and 44.33 mV at ss_cold_low, missed |
 
 ## Sign-off
 
