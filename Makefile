@@ -4,7 +4,7 @@ SHELL := bash
 CONFIG := signoff/abelift.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all unit signoff wake offset-sign test crossings mismatch duty clean
+.PHONY: all unit signoff wake offset-sign test crossings mismatch duty trim-compare clean
 
 all: build/sequencer.so build/sequencer.vvp
 
@@ -63,6 +63,33 @@ duty: all
 	mkdir -p build/duty
 	signoff sim runs/crossings.toml ripple --corner ss_cold,ss_cold_low --at duty=0.4,0.6 --samples 0 \
 	  -j $(JOBS) --out build/duty/ripple | tee build/duty/ripple.log
+
+# production trim from the held start against a full wake-up: runs/full_wakeup_trim.patch applied to
+# a copy in build/, and the quiescent bench at tt, ss_cold, ff_hot and on 6 samples at tt in each
+TRIM_RUNS := build/trim-compare
+trim-compare: all
+	rm -rf $(TRIM_RUNS) && mkdir -p $(TRIM_RUNS)/copy
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(TRIM_RUNS)/copy
+	patch -p1 -d $(TRIM_RUNS)/copy < runs/full_wakeup_trim.patch
+	$(MAKE) -C $(TRIM_RUNS)/copy all
+	for variant in held full; do \
+	  root=$$([ $$variant = held ] && echo . || echo $(TRIM_RUNS)/copy); \
+	  ( cd $$root && \
+	    signoff sim signoff/abelift.toml quiescent --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) \
+	      --out $(CURDIR)/$(TRIM_RUNS)/$$variant/corners && \
+	    signoff sim signoff/abelift.toml quiescent --corner tt --samples 6 -j $(JOBS) \
+	      --out $(CURDIR)/$(TRIM_RUNS)/$$variant/samples ) | tee $(TRIM_RUNS)/$$variant.log || exit 1; \
+	done
+	@echo "run: trim_code, untrimmed_pct and iin_ua, held start then full wake-up"
+	@for log in $(TRIM_RUNS)/held/*/spec/quiescent/*/run.log; do \
+	  other=$${log/\/held\//\/full\/}; \
+	  test -f $$other || { echo "Error: no full wake-up run for $$log"; exit 1; }; \
+	  for key in trim_code untrimmed_pct iin_ua; do \
+	    held=$$(grep -h "^$$key = " $$log); full=$$(grep -h "^$$key = " $$other); \
+	    test -n "$$held" -a -n "$$full" || { echo "Error: no $$key in $$log or $$other"; exit 1; }; \
+	    printf '%s: %s | %s\n' "$$(echo $$log | cut -d/ -f4,7)" "$$held" "$${full#*= }"; \
+	  done; \
+	done
 
 test: all unit signoff
 	@echo "Open items (signoff/pending):"

@@ -195,10 +195,11 @@ Whether a row is met today is shown by ``signoff run`` and by
        soft-start node at vref) and reads the output from 10 to 11 us. Faults
        run on short benches.
      - ``benches/trim.inc`` fails the run when regulate comes after the trim
-       load or the output still moves in its window. The quiescent bench, run
-       with the held start and with a full wake-up (a copy with the holds
-       removed and the window at 40 to 41 us) at tt, ss_cold, ff_hot and on
-       6 fixed-seed samples at tt, gave code 8 in every run, untrimmed errors
+       load or the output still moves in its window. ``make trim-compare``
+       runs the quiescent bench with the held start and with a full wake-up
+       (a copy with the holds removed and the window at 40 to 41 us) at tt,
+       ss_cold, ff_hot and on 6 fixed-seed samples at tt: code 8 in every
+       run, untrimmed errors
        within 0.003 percentage points and input currents within 0.04 uA
        (design notes, runs outside CI). The CI time of each change is measured
        with ``time .ci/run``.

@@ -361,12 +361,12 @@ Thirty mismatch samples
 Production trim from a held start against a full wake-up
    The production trim run starts with the output held at 3.0 V and the
    soft-start node at vref, applies the 1 mA load after regulate and reads the
-   output from 10 to 11 us. It was compared with a full wake-up: in a copy of
-   the project the two holds were removed from the fixture, the 1 mA load was
-   present from the start, and the trim window was moved to 40 to 41 us. The
-   quiescent bench was run with each at tt, ss_cold and ff_hot and on its 6
-   fixed-seed samples at tt (signoff sim, quiescent). Both gave code 8 in
-   every run. The untrimmed error differed by at most 0.003 percentage points
+   output from 10 to 11 us. ``make trim-compare`` compares it with a full
+   wake-up: in a copy of the project, ``runs/full_wakeup_trim.patch`` removes
+   the two holds from the fixture, applies the 1 mA load from the start and
+   moves the trim window to 40 to 41 us. The quiescent bench runs with each at
+   tt, ss_cold and ff_hot and on its 6 fixed-seed samples at tt. Both gave
+   code 8 in every run. The untrimmed error differed by at most 0.003 percentage points
    (-0.0159 against -0.0130% at tt, the largest), and the row's input current
    by at most 0.04 uA in 213 to 266 uA. The six samples lie between -0.17 and
    +0.04% before trim, so none sat near the half step (about 0.25%) where a

@@ -115,12 +115,13 @@ then the whole sign-off):
 
     make test
 
-Three longer runs are kept out of CI, and each prints every figure and keeps
+Four longer runs are kept out of CI, and each prints every figure and keeps
 its runs in `build/`:
 
     make crossings
     make mismatch
     make duty
+    make trim-compare
 
 `make crossings` runs each block's shortest bench (doubler, stability, divider,
 pgood, sequencer and the whole-circuit ripple) at three crossings of the
@@ -131,7 +132,11 @@ trimmed output at 1 mA (regulation bench) and the error after power-good
 and mean plus or minus 3 sigma through the rows of `runs/mismatch.toml`. It
 takes about 60 whole-circuit runs. `make duty` runs the whole-circuit ripple
 with the clock's high time at 40 and 60% of the period at ss_cold and at the
-crossing ss_cold_low.
+crossing ss_cold_low. `make trim-compare` runs the quiescent bench with the
+production trim from its held start and from a full wake-up (a copy of the
+project with `runs/full_wakeup_trim.patch` applied), at tt, ss_cold, ff_hot and
+on 6 fixed-seed samples at tt, and prints the trim code, the untrimmed error
+and the input current of each pair.
 
 ### Figures of the runs outside CI
 
@@ -149,6 +154,7 @@ outside CI) hold every figure.
 | `make crossings`, stability | phase margin at 1 and 0.1 mA, worst | 45 deg | 68.83 deg, 72.25 deg (ss_cold_low) |
 | `make crossings`, ripple | ripple at 1 mA, worst | 40 mV | 34.36 mV (ss_cold_low) |
 | `make offset-sign`, re-enable at no load and 1.95 V, samples 23 and 4 of 30 at tt | highest output above the settled one in BIAS, in SOFTSTART | no run-up | 0.4 and 0.0 mV; 1.6 mV (0.053%) |
+| `make trim-compare`, quiescent bench, tt, ss_cold, ff_hot and 6 samples at tt | trim code, untrimmed error and input current: held start against full wake-up | same code | code 8 in all 10 pairs of runs; within 0.003 percentage points and 0.04 uA |
 | `make duty`, ripple | ripple at 1 mA, duty 0.4 and 0.6 | 40 mV | 37.36 and 37.71 mV at ss_cold; 44.08 and 44.33 mV at ss_cold_low, missed |
 
 ## Sign-off
