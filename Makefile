@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all unit signoff wake offset-sign test crossings mismatch duty trim-compare clean
 
-all: build/sequencer.so build/sequencer.vvp
+all: build/sequencer.so build/sequencer.vvp build/layout/amplifier.gds
 
 # Verilator library for d_cosim in the ngspice benches; vlnggen takes a .v name
 build/sequencer.so: rtl/sequencer.sv
@@ -16,6 +16,14 @@ build/sequencer.so: rtl/sequencer.sv
 	cd build/vlnggen && ngspice vlnggen sequencer.v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f build/vlnggen/sequencer.so
 	mv build/vlnggen/sequencer.so $@
+
+# amplifier layout, which signoff checks and extracts
+build/layout/amplifier.gds: layout/amplifier.py
+	python3 layout/amplifier.py --out $@
+
+# layout picture for the docs
+doc/amplifier_layout.png: build/layout/amplifier.gds doc/plot_layout.py
+	python3 doc/plot_layout.py --gds $< --out $@
 
 # Icarus build, for the logic's own benches
 build/sequencer.vvp: rtl/sequencer.sv

@@ -1,5 +1,8 @@
 .subckt amplifier vh vss inp inn vout tl tr gl gr sell sellb selr selrb nb
 
+* Each MIM has its top plate on the first node and its met3 bottom plate, with some 0.04 fF/um2 to
+* the substrate, on the second, which is the node of lower impedance.
+
 * BIAS
 xmbias pb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5 $ unit device, 1 uA at tt
 xmpb pb pb vh vh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9 $ reference diode on vh
@@ -28,12 +31,19 @@ xmtail tail pb vh vh sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 ad=12 as=12 pd=49 ps=
 * A falling output draws its displacement current through the diode xmbd, and xmbt adds four times
 * that to the tail, so A1 can lift n1 against the damping device when a load comes after the output
 * has been held high. A rising output turns the diode off until the sink restores bst.
-xcbst vout bst sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, 2 uA at 2 V/us
+xcbst bst vout sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, 2 uA at 2 V/us
 xmbd bst bst vh vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5
 xmbs bst nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=3 $ 0.12 uA at tt
 xmbt tail bst vh vh sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17 $ 0.5 uA at rest
-xmin1 d1 inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81 $ 160 um2 for offset, long for DC gain
-xmin2 n1 inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
+* Four units a side, 160 um2 for offset and long for DC gain, drawn as a common-centroid row.
+xmin1a d1 inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmin1b d1 inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmin1c d1 inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmin1d d1 inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmin2a n1 inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmin2b n1 inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmin2c n1 inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmin2d n1 inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * Mirror from equal units only, because a narrow device misses its ratio.
 xmld1 d1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5 $ strong inversion, low gm against the input pair
 xmld2 d1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
@@ -60,7 +70,7 @@ xmqn tail qc n1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5 $ g
 * about 40 kHz at no load, where the crossover is near 130 kHz, and 250 kHz at 1 mA, so the error
 * after a load step settles in about 2 us.
 xmdfc n1 gdfc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5 $ mid-band gain of A1 near 6
-xcdfc gdfc n1 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
+xcdfc n1 gdfc sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
 xmrz rz ra vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.5 as=0.5 pd=3 ps=3 $ 1/16 of the replica
 xmpz rz rz vh vh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 * xmzr, biased from d1, pulls gdfc up hard when gdfc falls below d1 but passes only its bias current
@@ -108,14 +118,14 @@ xmld gd gd vh vh sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
 * ACTIVE FEEDBACK Aa
 * cal and car return the output into the cascode node of their own side, which passes it to the gate.
 * The path alone has a loop gain of 50 Ca/Cout (0.14 here), which must stay well below 1.
-xcal vout xal sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.4 pF
-xcar vout xar sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xcal xal vout sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.4 pF
+xcar xar vout sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * FEEDFORWARD
 * The falling select complement kicks the incoming gate down (0.05 pF against about 0.5 pF of gate).
 * It is kept this small because at no load the switch carries only the divider current.
-xcffl sellb gl sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 0.05 pF
-xcffr selrb gr sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcffl gl sellb sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 0.05 pF
+xcffr gr selrb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * GATE PRESET
 * For about 50 ns after each selection a PMOS follower from vf pulls the incoming gate from vh towards
@@ -129,23 +139,52 @@ xmprs vf nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=2 ad=1 as=1 pd=5 ps=5
 xcprf vf vh sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF against the clamps' gate kick
 xmpcl fcl vf gl vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5 $ 0.1 uA at vpre, strong inversion from vh
 xmpfl fcl qkl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5 $ window switch
-xcql sell qkl sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
-xrql qkl vss vss sky130_fd_pr__res_high_po w=0.35 l=420 $ 390 kohm, 40 ns
+xcql qkl sell sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
+* 395 kohm, 40 ns, as fourteen 30 um segments in series
+xrql1 qkl rql1 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrql2 rql1 rql2 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrql3 rql2 rql3 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrql4 rql3 rql4 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrql5 rql4 rql5 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrql6 rql5 rql6 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrql7 rql6 rql7 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrql8 rql7 rql8 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrql9 rql8 rql9 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrql10 rql9 rql10 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrql11 rql10 rql11 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrql12 rql11 rql12 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrql13 rql12 rql13 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrql14 rql13 vss vss sky130_fd_pr__res_high_po w=0.35 l=30
 xmpcr fcr vf gr vh sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 xmpfr fcr qkr vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-xcqr selr qkr sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xrqr qkr vss vss sky130_fd_pr__res_high_po w=0.35 l=420
+xcqr qkr selr sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xrqr1 qkr rqr1 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrqr2 rqr1 rqr2 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrqr3 rqr2 rqr3 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrqr4 rqr3 rqr4 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrqr5 rqr4 rqr5 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrqr6 rqr5 rqr6 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrqr7 rqr6 rqr7 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrqr8 rqr7 rqr8 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrqr9 rqr8 rqr9 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrqr10 rqr9 rqr10 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrqr11 rqr10 rqr11 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrqr12 rqr11 rqr12 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrqr13 rqr12 rqr13 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrqr14 rqr13 vss vss sky130_fd_pr__res_high_po w=0.35 l=30
 
 * SELECTION PULL-DOWN
 * The rising select puts a pulse of a few ns (0.1 pF into 60 kohm) on the gate of xmbsl, which
 * lets a copy of the second stage, 1.5 times its width, pull the incoming gate down beside it. The
 * copy takes its current from n1, so the charge follows the load and stays small at no load.
-xcpl sell pkl sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
-xrpl pkl vss vss sky130_fd_pr__res_high_po w=0.35 l=60 $ 60 kohm
+xcpl pkl sell sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
+xrpl1 pkl rpl vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 56 kohm in two segments
+xrpl2 rpl vss vss sky130_fd_pr__res_high_po w=0.35 l=30
 xmbsl gl pkl bxl vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 xmbcl bxl n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=2 ad=4.5 as=4.5 pd=19 ps=19 $ 30 uA at 1 mA while the pulse lasts
-xcpr selr pkr sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xrpr pkr vss vss sky130_fd_pr__res_high_po w=0.35 l=60
+xcpr pkr selr sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xrpr1 pkr rpr vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrpr2 rpr vss vss sky130_fd_pr__res_high_po w=0.35 l=30
 xmbsr gr pkr bxr vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 xmbcr bxr n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=2 ad=4.5 as=4.5 pd=19 ps=19
 

@@ -201,8 +201,12 @@ Whether a row is met today is shown by ``signoff run`` and by
        ss_cold, ff_hot and on 6 fixed-seed samples at tt: code 8 in every
        run, untrimmed errors
        within 0.003 percentage points and input currents within 0.04 uA
-       (design notes, runs outside CI). The CI time of each change is measured
-       with ``time .ci/run``.
+       (design notes, runs outside CI). The arrays that the schematic writes
+       with m are drawn as a few wide fingers (the preset copy as ten, its
+       follower reference as four), and the extracted converter takes 4.9 s of
+       CPU per simulated microsecond against 4.1 s on the schematic (amplifier
+       layout notes). The CI time of each change is measured with
+       ``time .ci/run``.
    * - DR2-5
      - The kit gives negative thermal noise for the fully-on 5 V switches of
        each held phase, so the model's noise reads low.

@@ -3,7 +3,7 @@ Design notes
 
 Each note records a failure met while designing, its cause and the fix. Figures
 come from schematic simulations of the block or of the whole converter at the
-corner named.
+corner named, except in the amplifier layout section, which names its own.
 
 Power stage
 -----------
@@ -303,12 +303,72 @@ Deck run outside signoff drew another sample
    differently without it. ``make offset-sign`` points SPICE_USERINIT_DIR at the
    start-up file that signoff wrote for the same run.
 
+Amplifier layout
+----------------
+
+Figures in this section come from the stability bench and the whole-circuit ripple bench
+on the extracted amplifier (``signoff sim``, one run a corner, no mismatch), unless a
+note says otherwise.
+
+First drawing failed DRC and LVS
+   The first GDS had vertices off the 5 nm grid (the mirrored placements were not
+   snapped, and Python's round-half-to-even moved alternate contacts of a row, so
+   their spacing came to 0.165 um), no npc over the resistor heads' contacts, and
+   met3 pads 0.6 um from capm where the kit asks 1.34 um. Every placement and every
+   cut centre is now snapped by rounding half up, npc covers each resistor whole,
+   and each capacitor's pins stand 1.4 um above its plate.
+
+Phase margin lost to the wiring of n1
+   The first extraction cut the worst phase margin from 66.9 deg (schematic, ff_hot,
+   no load) to 54.3 deg (ff_hot, 1 mA). Removing the extracted capacitances one net
+   at a time showed no single cause, about 3 deg for n1 and 4 deg for gdfc and d1,
+   with n1 at 304 fF of wiring, 65 fF of it the bottom plate of Cdfc. Cdfc now has
+   its top plate on n1, and every other MIM its bottom plate on the lower-impedance
+   node. With the final floorplan the worst margin is 53.8 deg (ff_hot, 1 mA).
+
+Ripple stepped between the two halves
+   The first extraction raised the ripple at 1 mA at tt from 25.3 mV (schematic) to
+   36.5 mV. Adjacent tracks of the twin nets coupled gl to gr by 37 fF and xal to xar
+   by 26 fF. A vss shield between every two signal tracks made it 76.8 mV (next
+   note). With empty tracks in place of the shields and the kick circuits in one row,
+   it was 43.3 mV. The output then rose by 40 mV while the right switch conducted
+   and stayed flat while the left one did, so the two halves regulated at different
+   levels. All spines stood at the right, so the two gate lines had other neighbours
+   (gl 16.6 fF to vc, gr 14.9 fF to pb), and each handover kicked another bias node.
+   The routing is now a mirror image: spines on both sides, each twin at the same
+   track height as the other, and no two signal tracks adjacent. The ripple was then
+   27.3 mV at tt, 28.0 mV at ss_cold and 27.1 mV at ff_hot.
+
+Grounded shields slowed the kicks
+   The selection pulse (0.1 pF into 60 kohm) and the preset window (0.1 pF into
+   395 kohm) drove 87 and 84 fF of wiring in the first extraction, across three rows
+   to the spines, which by charge sharing takes nearly half of each pulse's height.
+   With a vss track between every two signal tracks that wiring all went to ground,
+   and the ripple at tt came to 76.8 mV. Each side's pulse and window now sit in one
+   row with the switches they drive (about 20 fF each), with their capacitors' top
+   plates on the kicked node, and the gaps between signal tracks are left empty.
+
+Overdrive latched at ss_cold
+   With the mirrored routing, the whole sign-off on the extracted amplifier failed
+   the overdrive recovery at ss_cold: 5.96 us against 5 us, with a low of 2.03 V
+   (2.68 V and 1.32 us on the schematic). After the load the output kept a 165 mV
+   swing, n1 climbed to 2.0 V and both gates sat near 0.1 V. The clamp's node qc
+   had 110 fF of wiring where its own devices give a few fF, coupled 20 fF to pb,
+   19 fF to tail, 19 fF to vc and 9 fF to n1, since its PMOS source stood in
+   another row. Removing the wiring of qc alone from the extracted netlist restored
+   2.64 V and 28 mV of ripple; removing that of pb or vc alone cured the swing but
+   not the low. The bias, clamp, tail and boost devices, and the damping network
+   with its PMOS bias, are now each in one row, so qc has 28 fF, pb 74 fF and bst
+   82 fF. The overdrive bench then gave 2.673, 2.619 and 2.691 V (tt, ss_cold,
+   ff_hot) and a recovery of 1.52, 1.62 and 1.51 us, and the ripple 28.7, 29.5 and
+   28.8 mV.
+
 Runs outside CI
 ---------------
 
-Figures of the longer runs that CI does not make, each from schematic
-simulations of the circuit of this revision, with the command that made them.
-Misses are recorded as they came.
+Figures of the longer runs that CI does not make, with the command that made
+them. They were run on commit 47e3db7 with the amplifier's schematic, and not
+again with the extracted amplifier. Misses are recorded as they came.
 
 Crossings of the ranges
    ``make crossings`` ran each block's shortest bench once at ss_cold_low (ss,

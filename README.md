@@ -86,17 +86,31 @@ planted faults, the datasheet), are listed in `signoff/pending`, which CI
 prints, as are the misses of the runs outside CI.
 That `.ci/run` took 19 min 54 s on 8 cores (152 CPU minutes).
 
+## Layout
+
+The amplifier and its compensation capacitors are drawn by `layout/amplifier.py`, a
+klayout.db script that `make` runs. signoff checks the GDS with the kit's KLayout
+deck and Magic, matches it to `cir/amplifier.sp` with netgen and extracts its
+capacitance, and every whole-circuit bench and the stability bench simulate the
+extracted netlist. `signoff run signoff/amplifier.toml` gives an area of
+56,041 um2 (193.5 x 289.6 um), no DRC violation, an LVS match and 2,441 fF of
+wiring. The floorplan, matching and results are in `doc/layout.rst`, and the
+failures met while drawing it in `doc/notes.rst`.
+
+![Amplifier layout](doc/amplifier_layout.png)
+
 ## Files
 
 | path | contents |
 |---|---|
 | `cir/` | one SPICE subcircuit a block, and the top `abelift.sp` |
 | `rtl/sequencer.sv` | wake-up sequencer, co-simulated in ngspice through d_cosim and a Verilator library that ngspice's vlnggen builds; Icarus builds it for the logic's own benches |
+| `layout/amplifier.py` | the amplifier's layout, drawn with klayout.db into `build/layout/amplifier.gds` |
 | `benches/` | ngspice testbenches: whole circuit, stability, doubler, and block benches in `block/` |
 | `tests/` | unit tests of the measurements, and the planted faults in `faults/` |
 | `abelift/` | Python measurements that the benches' post scripts use |
 | `signoff/` | sign-off configurations (the converter, and the amplifier alone), the locked limits and the list of open items |
-| `doc/` | design review, design notes |
+| `doc/` | design review, design notes, the amplifier layout and its picture with the script that draws it |
 
 ## Commands
 
@@ -109,6 +123,11 @@ sign (the most positive and most negative of 30 samples of the held loop at
 tt), outside CI:
 
     make offset-sign
+
+The amplifier's GDS, and the layout picture from it:
+
+    make build/layout/amplifier.gds
+    make doc/amplifier_layout.png
 
 The tests, as CI runs them (build from source, unit tests of the measurements,
 then the whole sign-off):
@@ -140,8 +159,9 @@ and the input current of each pair.
 
 ### Figures of the runs outside CI
 
-All from schematic simulations of this revision; the design notes (runs
-outside CI) hold every figure.
+All from simulations of commit 47e3db7, with the amplifier's schematic; they
+were not run again with the extracted amplifier. The design notes (runs outside
+CI) hold every figure.
 
 | run | figure | limit | result |
 |---|---|---|---|
