@@ -186,7 +186,8 @@ Whether a row is met today is shown by ``signoff run`` and by
        deficit row catches. ``make duty`` runs the whole-circuit ripple at
        duty 0.4 and 0.6 at ss_cold and ss_cold_low, outside CI: 37.4 and
        37.7 mV at ss_cold, and 44.1 and 44.3 mV at ss_cold_low against 40 mV,
-       a miss listed in ``signoff/pending``.
+       a miss listed in ``signoff/pending``. With the extracted amplifier it
+       gives 39.5 and 39.4 mV, and 54.0 and 52.2 mV.
    * - DR2-4
      - With the extracted amplifier, the model, the flow and the faults, CI
        would pass the 30 minutes that it aims at.

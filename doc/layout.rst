@@ -7,7 +7,10 @@ draws its own thick-oxide MOSFETs, MIM capacitors and high-resistance poly resis
 the kit's layers, because the kit's KLayout PCells need gdsfactory. signoff checks the
 GDS with the kit's KLayout deck and Magic's rules, matches it to ``cir/amplifier.sp`` with
 netgen, and extracts capacitance only. Every whole-circuit bench and the stability bench
-simulate that extracted netlist.
+simulate that extracted netlist. The estimated wire loads left in ``cir/abelift.sp`` and
+the stability bench are those of the lines between blocks (the gate lines to the output
+switches, the selects, the feedback and reference lines and the bias line), which stay
+until the top is drawn.
 
 .. image:: amplifier_layout.png
    :width: 600

@@ -367,8 +367,9 @@ Runs outside CI
 ---------------
 
 Figures of the longer runs that CI does not make, with the command that made
-them. They were run on commit 47e3db7 with the amplifier's schematic, and not
-again with the extracted amplifier. Misses are recorded as they came.
+them. They were run on commit 47e3db7 with the amplifier's schematic, and only
+the duty run again with the extracted amplifier. Misses are recorded as they
+came.
 
 Crossings of the ranges
    ``make crossings`` ran each block's shortest bench once at ss_cold_low (ss,
@@ -406,6 +407,13 @@ Whole-circuit ripple at the ends of the duty range
    17.0 to 17.2 us after en. The long phase droops further, as the doubler's
    headroom at that crossing shows (118 mV against 130 mV at duty 0.4 and
    0.6). Both misses stand in ``signoff/pending``.
+
+Duty range with the extracted amplifier
+   ``make duty`` on commit c9631cc, with the extracted amplifier, gave 39.54 and
+   39.39 mV at ss_cold and 53.95 and 52.19 mV at ss_cold_low, at duty 0.4 and 0.6,
+   against 40 mV. The production trim chose code 8 in each run. The miss at
+   ss_cold_low grew by about 9 mV over the schematic, as the ripple at duty 0.5 grew
+   by 2.4 mV at ss_cold, and stands in ``signoff/pending``.
 
 Thirty mismatch samples
    ``make mismatch`` ran the regulation and startup benches on 30 fixed-seed

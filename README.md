@@ -42,49 +42,55 @@ en  --> | clockgen        |------------------>| doubler           |--+  500 pF
 ## Results
 
 Every figure below comes from the `signoff run signoff/abelift.toml` of a
-clean-clone `.ci/run` of commit 2b91e13, on the schematic (every block
-simulated from its SPICE netlist, with estimated junction areas and wire
-loads; nothing is drawn yet). "Worst" is the worst case over the corners tt,
-ss_cold and ff_hot, and over the mismatch samples where a row has them. The
-trim code is found at 27 C and 1.8 V for each die and held.
+clean-clone `.ci/run` of commit c9631cc. The amplifier is simulated from the
+netlist that Magic extracts from its layout (capacitance only); the other
+blocks are simulated from their SPICE netlists, with estimated junction areas
+and wire loads. The last column names the amplifier's source: "extracted" for
+every whole-circuit bench and the stability bench, "none" where the bench has
+no amplifier. "Worst" is the worst case over the corners tt, ss_cold and
+ff_hot, and over the mismatch samples where a row has them. The trim code is
+found at 27 C and 1.8 V for each die and held.
 
-| row | limit | worst | where |
-|---|---|---|---|
-| output at 1 mA after wake-up (function) | 2.91 to 3.09 V | 2.9995 V | ff_hot |
-| output after trim, no load, 1.7 and 1.95 V | 2.91 to 3.09 V | 3.0028 V | ss_cold, 1.95 V |
-| output after trim, 1 mA, 1.7 and 1.95 V | 2.91 to 3.09 V | 2.9972 V | ff_hot, 1.7 V |
-| output after trim, 1 mA, 6 mismatch samples | 2.91 to 3.09 V | 2.9949 V | tt sample 5 |
-| ripple at 1 mA | 40 mV p-p | 27.1 mV | ss_cold |
-| undershoot, 0.1 to 1 mA in 100 ns | 300 mV | 138.2 mV | ff_hot |
-| recovery to within 1% | 5 us (stretch 2 us) | 1.02 us | ss_cold |
-| ripple at 1 mA, 6 mismatch samples (own row) | 40 mV p-p | 27.9 mV | tt sample 6 |
-| phase margin, held phase, 0 and 1 mA | 45 deg | 66.9 deg | ff_hot, 0 mA |
-| phase margin at 0.1 mA (own row) | 45 deg | 71.6 deg | ff_hot |
-| enable to power-good into 3 kohm | 20 us | 14.00 us | ss_cold |
-| output error after power-good | 2% | 0.62% (0.71% on mismatch samples) | ss_cold (tt sample 4) |
-| power-down input current | 2 uA | 0.0119 uA | ff_hot |
-| no-load input current | 500 uA | 231.6 uA | tt |
-| efficiency at 1.8 V, 1 mA (stretch) | 70% | 72.7% | tt |
-| amplifier offset at fb, 6 samples a corner (own row) | 6 mV | -2.77 mV | tt sample 4 |
-| amplifier offset at no load and 1.95 V, 30 samples a corner (own row) | 6 mV | 4.36 mV | tt sample 23 |
-| re-enable after en low for 0.3 and 1 us (own rows) | 2% error, 3% peak | 0.074% and 0.065% | ss_cold, 1 us; ff_hot, 0.3 us |
-| 40 ns low pulse on en in READY at 1 mA (own rows) | 1% output, no fall of pgood or ready | 0.60%, none | ss_cold |
-| en filter: longest low pulse ignored, shortest that acts (own rows) | 50 ns, 200 ns | 72.5 ns, 133.4 ns | ff_hot, ss_cold |
-| lowest output after an overdrive at no load, then 1 mA (own row) | 2.91 V | 2.673 V, missed | ff_hot |
-| recovery after that overdrive (own row) | 5 us | 1.32 us | ss_cold |
-| overshoot of a 1 mA to 0 release, undershoot of the return (own rows) | 300 mV | 133 mV, 173 mV | ff_hot, ss_cold |
-| doubler deficit and headroom at duty 0.4 to 0.6 (own rows) | 20 mV, 130 mV | 8.8 mV, 169 mV | ss_cold, duty 0.6 |
+| row | limit | worst | where | amplifier |
+|---|---|---|---|---|
+| output at 1 mA after wake-up (function) | 2.91 to 3.09 V | 3.0007 V | ss_cold | extracted |
+| output after trim, no load, 1.7 and 1.95 V | 2.91 to 3.09 V | 3.0031 V | ss_cold, 1.95 V | extracted |
+| output after trim, 1 mA, 1.7 and 1.95 V | 2.91 to 3.09 V | 2.9972 V | ff_hot, 1.7 V | extracted |
+| output after trim, 1 mA, 6 mismatch samples | 2.91 to 3.09 V | 2.9953 V | tt sample 1 | extracted |
+| ripple at 1 mA | 40 mV p-p | 29.5 mV | ss_cold | extracted |
+| undershoot, 0.1 to 1 mA in 100 ns | 300 mV | 172.9 mV | ff_hot | extracted |
+| recovery to within 1% | 5 us (stretch 2 us) | 1.12 us | ss_cold | extracted |
+| ripple at 1 mA, 6 mismatch samples (own row) | 40 mV p-p | 31.3 mV | tt sample 2 | extracted |
+| phase margin, held phase, 0 and 1 mA | 45 deg | 53.8 deg | ff_hot, 1 mA | extracted |
+| phase margin at 0.1 mA (own row) | 45 deg | 55.9 deg | ff_hot | extracted |
+| enable to power-good into 3 kohm | 20 us | 14.00 us | ss_cold | extracted |
+| output error after power-good | 2% | 0.69% (0.85% on mismatch samples) | ss_cold (tt sample 1) | extracted |
+| power-down input current | 2 uA | 0.0125 uA | ff_hot | extracted |
+| no-load input current | 500 uA | 245.0 uA | tt | extracted |
+| efficiency at 1.8 V, 1 mA (stretch) | 70% | 72.3% | tt | extracted |
+| amplifier offset at fb, 6 samples a corner (own row) | 6 mV | 3.92 mV | tt sample 1 | extracted |
+| amplifier offset at no load and 1.95 V, 30 samples a corner (own row) | 6 mV | 4.62 mV | tt sample 1 | extracted |
+| re-enable after en low for 0.3 and 1 us (own rows) | 2% error, 3% peak | 0.100% and 0.079% | ss_cold, 1 us; ff_hot, 0.3 us | extracted |
+| 40 ns low pulse on en in READY at 1 mA (own rows) | 1% output, no fall of pgood or ready | 0.67%, none | ss_cold | extracted |
+| en filter: longest low pulse ignored, shortest that acts (own rows) | 50 ns, 200 ns | 72.5 ns, 133.4 ns | ff_hot, ss_cold | none |
+| lowest output after an overdrive at no load, then 1 mA (own row) | 2.91 V | 2.619 V, missed | ss_cold | extracted |
+| recovery after that overdrive (own row) | 5 us | 1.62 us | ss_cold | extracted |
+| overshoot of a 1 mA to 0 release, undershoot of the return (own rows) | 300 mV | 174 mV, 218 mV | ff_hot | extracted |
+| doubler deficit and headroom at duty 0.4 to 0.6 (own rows) | 20 mV, 130 mV | 8.8 mV, 169 mV | ss_cold, duty 0.6 | none |
 
-The phase margin is specified on the extracted amplifier and is shown here on
-its schematic, since the amplifier is not drawn yet. The power-down current does
-not include the sequencer's standard cells, because the sequencer is
-co-simulated as RTL (d_cosim with a Verilator library) and draws no current.
+The extracted amplifier costs some margin against the same rows on its
+schematic (clean-clone CI run of 2b91e13, the amplifier unchanged until
+47e3db7): the phase margin falls from 66.9 to 53.8 deg, the ripple rises from
+27.1 to 29.5 mV, the load-step undershoot from 138 to 173 mV and the return
+undershoot from 173 to 218 mV, all worst over the corners. The power-down
+current does not include the sequencer's standard cells, because the sequencer
+is co-simulated as RTL (d_cosim with a Verilator library) and draws no current.
 
 Rows of the specification that are not met, and parts that are not built yet
-(the drawn amplifier, the model, the sequencer's own bench and flow, the
-planted faults, the datasheet), are listed in `signoff/pending`, which CI
-prints, as are the misses of the runs outside CI.
-That `.ci/run` took 19 min 54 s on 8 cores (152 CPU minutes).
+(the model, the sequencer's own bench and flow, two planted faults, the
+datasheet), are listed in `signoff/pending`, which CI prints, as are the misses
+of the runs outside CI. That `.ci/run` took 20 min 42 s on 8 cores (158 CPU
+minutes).
 
 ## Layout
 
@@ -159,9 +165,9 @@ and the input current of each pair.
 
 ### Figures of the runs outside CI
 
-All from simulations of commit 47e3db7, with the amplifier's schematic; they
-were not run again with the extracted amplifier. The design notes (runs outside
-CI) hold every figure.
+All from simulations of commit 47e3db7, with the amplifier's schematic, except
+the second `make duty` row, which was run on commit c9631cc with the extracted
+amplifier. The design notes (runs outside CI) hold every figure.
 
 | run | figure | limit | result |
 |---|---|---|---|
@@ -176,6 +182,7 @@ CI) hold every figure.
 | `make offset-sign`, re-enable at no load and 1.95 V, samples 23 and 4 of 30 at tt | highest output above the settled one in BIAS, in SOFTSTART | no run-up | 0.4 and 0.0 mV; 1.6 mV (0.053%) |
 | `make trim-compare`, quiescent bench, tt, ss_cold, ff_hot and 6 samples at tt | trim code, untrimmed error and input current: held start against full wake-up | same code | code 8 in all 10 pairs of runs; within 0.003 percentage points and 0.04 uA |
 | `make duty`, ripple | ripple at 1 mA, duty 0.4 and 0.6 | 40 mV | 37.36 and 37.71 mV at ss_cold; 44.08 and 44.33 mV at ss_cold_low, missed |
+| `make duty`, ripple, extracted amplifier | ripple at 1 mA, duty 0.4 and 0.6 | 40 mV | 39.54 and 39.39 mV at ss_cold; 53.95 and 52.19 mV at ss_cold_low, missed |
 
 ## Sign-off
 
