@@ -71,8 +71,8 @@ unit.
 Results
 -------
 
-The figures below come from ``signoff run signoff/amplifier.toml`` on this layout, unless
-named otherwise.
+The figures below come from the drawn layout and its extracted netlist, in the
+``signoff run signoff/amplifier.toml`` of the clean-clone CI run of commit c9631cc.
 
 .. list-table::
    :header-rows: 1

@@ -32,6 +32,7 @@ class Drawing:
         self.cell = cell
         self.trans = db.DTrans()
         self.pins = []
+        self.row_start = 0
 
     def box(self, layer, x1, y1, x2, y2):
         box = db.DBox(x1, y1, x2, y2).transformed(self.trans)
@@ -329,9 +330,10 @@ def place(d, x, y, mirror=False):
     d.trans = db.DTrans(db.DTrans.M90, db.DVector(x, y)) if mirror else db.DTrans(db.DVector(x, y))
 
 
-def mirrored(d, y, elements):
-    """Elements of (width, draw) from the centre outwards on the left, mirrored on the right."""
-    x = CENTRE - 1.5
+def mirrored(d, y, elements, inner=1.5):
+    """Elements of (width, draw) from inner off the centre outwards on the left, mirrored on
+    the right."""
+    x = CENTRE - inner
     height = 0
     for width, draw in elements:
         place(d, x - width, y)
@@ -366,106 +368,81 @@ def build():
     layout.dbu = 0.001
     top = layout.create_cell("amplifier")
     d = Drawing(layout, top)
-    rows = []
-    y = 0.0
+    tops = [-1.5]
 
-    def new_row():
-        rows.append(len(d.pins))
+    def row(draw):
+        """A row above the last one's channel; draw places it at y and returns its height."""
+        y = 0.0 if len(tops) == 1 else channel_after(d, tops[-1])
+        d.row_start = len(d.pins)
+        tops.append(y + draw(y))
 
     def width_of(kind, devices, net):
-        return measure(layout, lambda s: mos_array(s, kind, devices, net))
+        return measure(layout, lambda s: mos_array(s, kind, devices, net))[0]
+
+    def array(kind, devices, net):
+        return (width_of(kind, devices, net), lambda: mos_array(d, kind, devices, net)[1])
 
     # ROW 1: NMOS MIRROR AND DAMPING UNITS
-    new_row()
-    width, height = width_of("n", mirror_row(), "vss")
-    place(d, CENTRE - width / 2, y)
-    mos_array(d, "n", mirror_row(), "vss")
-    rows_top = [y + height]
+    row(lambda y: centred(d, y, [array("n", mirror_row(), "vss")]))
 
     # ROW 2: SECOND-STAGE NMOS, LEFT AND MIRRORED RIGHT
-    y = channel_after(d, rows, rows_top[-1])
-    new_row()
-    width = width_of("n", second_stage_n("left"), "vss")[0]
-    height = mirrored(d, y, [(width, lambda side, net: mos_array(d, "n", second_stage_n(side), "vss")[1])])
-    rows_top.append(y + height)
+    row(lambda y: mirrored(d, y, [
+        (width_of("n", second_stage_n("left"), "vss"),
+         lambda side, net: mos_array(d, "n", second_stage_n(side), "vss")[1]),
+    ]))
 
     # ROW 3: BIAS, CLAMP, TAIL AND BOOST
-    y = channel_after(d, rows, rows_top[-1])
-    new_row()
-    height = centred(d, y, [
-        (width_of("n", BIAS_N, "vss")[0], lambda: mos_array(d, "n", BIAS_N, "vss")[1]),
-        (width_of("p", BIAS_P, "vh")[0], lambda: mos_array(d, "p", BIAS_P, "vh")[1]),
+    row(lambda y: centred(d, y, [
+        array("n", BIAS_N, "vss"),
+        array("p", BIAS_P, "vh"),
         (22.8, lambda: mim(d, 22.4, "bst", "vout")[1]),
-    ])
-    rows_top.append(y + height)
+    ]))
 
     # ROW 4: INPUT PAIR IN ITS OWN WELL
-    y = channel_after(d, rows, rows_top[-1])
-    new_row()
-    width, height = width_of("p", input_pair(), "tail")
-    place(d, CENTRE - width / 2, y)
-    mos_array(d, "p", input_pair(), "tail")
-    rows_top.append(y + height)
+    row(lambda y: centred(d, y, [array("p", input_pair(), "tail")]))
 
     # ROW 5: PRESET WINDOW AND SELECTION PULSE, EACH WITH ITS CAPACITOR, RESISTOR AND SWITCH
     # Kept in one row, so the kicked nodes stay short and off the spines.
-    y = channel_after(d, rows, rows_top[-1])
-    new_row()
-    kick_width = width_of("n", kick_n("left"), "vss")[0]
-    height = mirrored(d, y, [
+    row(lambda y: mirrored(d, y, [
         (7.4, lambda side, net: mim(d, 7.0, net("pkl"), net("sell"))[1]),
         (3.27, lambda side, net: resistor_chain(d, 0.635, 0, 30.0, 2, net("pkl"), "vss")[1]),
-        (kick_width, lambda side, net: mos_array(d, "n", kick_n(side), "vss")[1]),
+        (width_of("n", kick_n("left"), "vss"), lambda side, net: mos_array(d, "n", kick_n(side), "vss")[1]),
         (27.27, lambda side, net: resistor_chain(d, 0.635, 0, 30.0, 14, net("qkl"), "vss")[1]),
         (7.4, lambda side, net: mim(d, 7.0, net("qkl"), net("sell"))[1]),
-    ])
-    rows_top.append(y + height)
+    ]))
 
     # ROW 6: DAMPING NETWORK AND CDFC
-    y = channel_after(d, rows, rows_top[-1])
-    new_row()
-    height = centred(d, y, [
-        (width_of("n", DAMPING_N, "vss")[0], lambda: mos_array(d, "n", DAMPING_N, "vss")[1]),
-        (width_of("p", DAMPING_P, "vh")[0], lambda: mos_array(d, "p", DAMPING_P, "vh")[1]),
+    row(lambda y: centred(d, y, [
+        array("n", DAMPING_N, "vss"),
+        array("p", DAMPING_P, "vh"),
         (32.0, lambda: mim(d, 31.6, "n1", "gdfc")[1]),
-    ])
-    rows_top.append(y + height)
+    ]))
 
-    # ROW 7: SECOND-STAGE PMOS AND THE SHARED LOAD
-    y = channel_after(d, rows, rows_top[-1])
-    new_row()
+    # ROW 7: SECOND-STAGE PMOS ON BOTH SIDES OF THE SHARED LOAD
     load = [device(0.5, 6, "gd", "gd", "vh")]
-    width_load, height = width_of("p", load, "vh")
-    place(d, CENTRE - width_load / 2, y)
-    mos_array(d, "p", load, "vh")
-    width, height2 = width_of("p", second_stage_p("left"), "vh")
-    place(d, CENTRE - width_load / 2 - 3.0 - width, y)
-    mos_array(d, "p", second_stage_p("left"), "vh")
-    place(d, CENTRE + width_load / 2 + 3.0 + width, y, mirror=True)
-    mos_array(d, "p", second_stage_p("right"), "vh")
-    rows_top.append(y + max(height, height2))
+    row(lambda y: max(
+        centred(d, y, [array("p", load, "vh")]),
+        mirrored(d, y, [
+            (width_of("p", second_stage_p("left"), "vh"),
+             lambda side, net: mos_array(d, "p", second_stage_p(side), "vh")[1]),
+        ], inner=width_of("p", load, "vh") / 2 + 3.0),
+    ))
 
     # ROW 8: GATE PRESET REFERENCE
-    y = channel_after(d, rows, rows_top[-1])
-    new_row()
-    height = centred(d, y, [
-        (width_of("n", PRESET_N, "vss")[0], lambda: mos_array(d, "n", PRESET_N, "vss")[1]),
-        (width_of("p", PRESET_P, "vh")[0], lambda: mos_array(d, "p", PRESET_P, "vh")[1]),
+    row(lambda y: centred(d, y, [
+        array("n", PRESET_N, "vss"),
+        array("p", PRESET_P, "vh"),
         (16.4, lambda: mim(d, 16.0, "vf", "vh")[1]),
-    ])
-    rows_top.append(y + height)
+    ]))
 
     # ROW 9: CAL AND CAR SIDE BY SIDE AT THE CENTRE, AND THE FEEDFORWARD CAPACITORS
-    y = channel_after(d, rows, rows_top[-1])
-    new_row()
-    height = mirrored(d, y, [
+    row(lambda y: mirrored(d, y, [
         (26.4, lambda side, net: mim(d, 26.0, net("xal"), "vout")[1]),
         (5.4, lambda side, net: mim(d, 5.0, net("gl"), net("sellb"))[1]),
-    ])
-    rows_top.append(y + height)
+    ]))
 
-    channel_after(d, rows, rows_top[-1])
-    route(d, rows)
+    channel_after(d, tops[-1])
+    route(d)
     return layout
 
 
@@ -490,10 +467,10 @@ def separated(nets):
     return order + pool
 
 
-def channel_after(d, rows, row_top):
+def channel_after(d, row_top):
     """Tracks for the row just drawn, above its top. Returns the next row's bottom. A net of the
     left half and its twin on the right share a track height, so each sees the same neighbours."""
-    pins = d.pins[rows[-1]:]
+    pins = d.pins[d.row_start:]
     order = separated({LEFT.get(pin[0], pin[0]) for pin in pins})
     bottom = row_top + 1.5
     tracks = {net: bottom + index * TRACK_PITCH for index, net in enumerate(order) if net != GAP}
@@ -505,7 +482,7 @@ def channel_after(d, rows, row_top):
 # Spines stand in two mirrored groups, left and right of the rows. A net of one half has its
 # spine on its own side, and a net of both halves has one on each side, so the wiring of the
 # two second stages is a mirror image too.
-def route(d, rows):
+def route(d):
     d.trans = db.DTrans()
     spread = {}
     for pins, tracks in CHANNELS:

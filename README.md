@@ -98,9 +98,10 @@ The amplifier and its compensation capacitors are drawn by `layout/amplifier.py`
 klayout.db script that `make` runs. signoff checks the GDS with the kit's KLayout
 deck and Magic, matches it to `cir/amplifier.sp` with netgen and extracts its
 capacitance, and every whole-circuit bench and the stability bench simulate the
-extracted netlist. `signoff run signoff/amplifier.toml` gives an area of
-56,041 um2 (193.5 x 289.6 um), no DRC violation, an LVS match and 2,441 fF of
-wiring. The floorplan, matching and results are in `doc/layout.rst`, and the
+extracted netlist. On the drawn layout and its extraction, the
+`signoff run signoff/amplifier.toml` of the clean-clone `.ci/run` of commit
+c9631cc gives an area of 56,041 um2 (193.5 x 289.6 um), no DRC violation, an
+LVS match, 2,441 fF of wiring and a phase margin of 53.8 deg. The floorplan, matching and results are in `doc/layout.rst`, and the
 failures met while drawing it in `doc/notes.rst`.
 
 ![Amplifier layout](doc/amplifier_layout.png)
