@@ -4,9 +4,9 @@ SHELL := bash
 CONFIG := signoff/abelift.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all unit signoff wake offset-sign test crossings mismatch duty trim-compare clean
+.PHONY: all unit signoff wake offset-sign sequencer-bench sequencer-flow test crossings mismatch duty trim-compare clean
 
-all: build/sequencer.so build/sequencer.vvp build/layout/amplifier.gds
+all: build/sequencer.so build/sequencer.vvp build/sequencer_cells.sp build/layout/amplifier.gds
 
 # Verilator library for d_cosim in the ngspice benches; vlnggen takes a .v name
 build/sequencer.so: rtl/sequencer.sv
@@ -16,6 +16,24 @@ build/sequencer.so: rtl/sequencer.sv
 	cd build/vlnggen && ngspice vlnggen sequencer.v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f build/vlnggen/sequencer.so
 	mv build/vlnggen/sequencer.so $@
+
+# GATE-LEVEL SEQUENCER
+# Synthesised on the hd cells and written as a SPICE subcircuit, for the power-down bench
+HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+HD_LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SYNTH := read_slang rtl/sequencer.sv; synth -top sequencer -flatten; \
+  dfflibmap -liberty $(HD_LIBERTY) -dont_use *lpflow*; \
+  abc -liberty $(HD_LIBERTY) -dont_use *lpflow* -dont_use *probe*; opt_clean -purge; \
+  write_json build/sequencer.json
+
+build/sequencer.json: rtl/sequencer.sv
+	mkdir -p build
+	TMPDIR=/tmp yosys -q -l build/sequencer_synth.log -p '$(SYNTH)'
+
+build/sequencer_cells.sp: build/sequencer.json abelift/gatelevel.py
+	python3 -m abelift.gatelevel --json $< --top sequencer --name sequencer_cells \
+	  --cells $(HD)/spice/sky130_fd_sc_hd.spice \
+	  --bits in=pg_raw,en,clkg --bits out=aready,apgood,aregulate,abypass,arun,abias --out $@
 
 # amplifier layout, which signoff checks and extracts
 build/layout/amplifier.gds: layout/amplifier.py
@@ -39,6 +57,13 @@ signoff: all
 # typical wake-up alone, while designing
 wake: all
 	signoff sim $(CONFIG) startup --corner tt
+
+# sequencer's own bench and reset test, and its OpenROAD flow, as the sign-off's command benches run them
+sequencer-bench:
+	bash benches/logic/sequencer.sh
+
+sequencer-flow:
+	bash flow/run.sh
 
 # re-enable at 1.95 V with the amplifier offset at each sign, outside CI (about 10 CPU minutes)
 offset-sign: all

@@ -1,5 +1,6 @@
 abelift 40 ns low pulse on en in READY at 1 mA after trim
 
+.include ../cir/sequencer.sp
 .include fixture.inc
 
 * EN AND LOAD

@@ -23,6 +23,8 @@ rtrim2 t2s trim2 1k
 rtrim3 t3s trim3 1k
 
 * DEVICE UNDER TEST
+* Each deck includes its sequencer ahead of this file, either the co-simulated RTL
+* (cir/sequencer.sp) or the synthesised hd cells (cir/sequencer_gates.sp).
 .include ../cir/abelift.sp
 xdut vin 0 vout vref clk en trim0 trim1 trim2 trim3 pgood ready abelift
 

@@ -1,5 +1,6 @@
 abelift load release from 1 mA and return to 1 mA after trim
 
+.include ../cir/sequencer.sp
 .include fixture.inc
 
 * EN AND LOAD

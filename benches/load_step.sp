@@ -1,5 +1,6 @@
 abelift 0.1 to 1 mA load step with a 100 ns edge after trim
 
+.include ../cir/sequencer.sp
 .include fixture.inc
 
 * EN AND LOAD

@@ -1,5 +1,6 @@
 abelift overdrive at no load, then a 1 mA load, after trim
 
+.include ../cir/sequencer.sp
 .include fixture.inc
 
 * EN, OVERDRIVE AND LOAD

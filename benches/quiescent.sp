@@ -1,5 +1,6 @@
 abelift input current at no load after trim
 
+.include ../cir/sequencer.sp
 .include fixture.inc
 
 * EN, NO LOAD

@@ -1,5 +1,6 @@
 abelift re-enable after a short power-down at no load
 
+.include ../cir/sequencer.sp
 .include fixture.inc
 
 * EN

@@ -1,5 +1,6 @@
 abelift output after trim at no load and at 1 mA
 
+.include ../cir/sequencer.sp
 .include fixture.inc
 
 * EN AND LOAD

@@ -1,5 +1,6 @@
 abelift output ripple at 1 mA after trim
 
+.include ../cir/sequencer.sp
 .include fixture.inc
 
 * EN AND LOAD

@@ -1,14 +1,16 @@
 abelift input current in power-down with the clock running
 
+.include ../cir/sequencer_gates.sp
 .include fixture.inc
 
 * EN LOW
 ven ens 0 0
 ren ens en 1k
 
-* The sequencer runs as a co-simulated model, which draws no current, so its
-* standard cells' leakage is not in iin_ua. The trim is not run, because no
-* block that the trim code reaches draws current in power-down.
+* The sequencer is its gate-level netlist on the kit's hd cells, so iin_ua includes
+* the cells' leakage. The kit's cell netlists give no junction areas, so the cells'
+* drain junction leakage is left out. The trim is not run, because no block that
+* the trim code reaches draws current in power-down.
 .control
 set num_threads=1
 alterparam vsel = 1

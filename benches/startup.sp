@@ -1,5 +1,6 @@
 abelift wake-up into 3 kohm after the production trim
 
+.include ../cir/sequencer.sp
 .include fixture.inc
 
 * EN AND LOAD

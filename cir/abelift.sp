@@ -6,7 +6,6 @@
 .include ../cir/bias.sp
 .include ../cir/softstart.sp
 .include ../cir/deglitch.sp
-.include ../cir/sequencer.sp
 
 .subckt abelift vin vss vout vref clk en trim0 trim1 trim2 trim3 pgood ready
 
