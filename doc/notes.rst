@@ -3,7 +3,8 @@ Design notes
 
 Each note records a failure met while designing, its cause and the fix. Figures
 come from schematic simulations of the block or of the whole converter at the
-corner named, except in the amplifier layout section, which names its own.
+corner named, except in the sequencer and amplifier layout sections, which name
+their own.
 
 Power stage
 -----------
@@ -302,6 +303,42 @@ Deck run outside signoff drew another sample
    sets ngbehavior=hsa among other things, and the mismatch expressions draw
    differently without it. ``make offset-sign`` points SPICE_USERINIT_DIR at the
    start-up file that signoff wrote for the same run.
+
+Sequencer
+---------
+
+Figures in this section come from ``signoff sim`` runs of the sequencer, flow and
+shutdown benches on commit b4dc3d6, and from the gate-level netlist where a note says so.
+
+Clock nets timed without their wiring
+   The first flow ran on the sequencer's own vector ports. The clock-tree buffers took
+   their names from the clock bit (clkbuf_0_in[0]), and when the routed design's SPEF
+   was read back OpenSTA found none of those instances or nets (STA-1648 and STA-1650),
+   so the clock nets were timed without wiring. The flow now runs on
+   ``flow/sequencer_block.sv``, which only gives the sequencer scalar ports, and the
+   SPEF is read without a warning. The hold slack at the fast corner moved from 0.208
+   to 0.199 ns.
+
+Empty DRC report after routing
+   With no violation left, the detailed router writes an empty DRC report, which can't
+   be told from one cut short. The route figure is therefore taken from the router's
+   metrics (detailedroute__route__drc_errors) and must agree with the number of
+   violations that the report lists.
+
+Gate-level netlist too slow to switch
+   A copy of the smoke deck that includes the gate-level sequencer (96 hd cells, 1,223
+   transistors) ran at tt with the same edges as the RTL (pgood 13.851 us and ready 17.05 us after en, pgood
+   falling 0.51 ns after pg_raw against 0.68 ns), but took 22 CPU minutes for 24 us,
+   where d_cosim takes seconds. It is used only in the power-down bench, where en holds
+   every register in reset and the clock is gated, so the cells stay still. That bench
+   takes 95 s of CPU at ff_hot, against 16 s with d_cosim.
+
+Soft-start node in power-down
+   With the gate-level sequencer the power-down operating point left the floating
+   soft-start node at 1.198 V, just below vref, where the d_cosim run had found 1.656 V.
+   The current drawn from vref rose from 0.0004 to 0.33 nA at ff_hot, against 10 nA.
+   The node holds whatever level the operating point finds, and 1.2 V is the level it
+   keeps after READY, so the new figure is the more typical one.
 
 Amplifier layout
 ----------------

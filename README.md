@@ -78,19 +78,35 @@ found at 27 C and 1.8 V for each die and held.
 | overshoot of a 1 mA to 0 release, undershoot of the return (own rows) | 300 mV | 174 mV, 218 mV | ff_hot | extracted |
 | doubler deficit and headroom at duty 0.4 to 0.6 (own rows) | 20 mV, 130 mV | 8.8 mV, 169 mV | ss_cold, duty 0.6 | none |
 
+The sequencer's rows and the power-down current with its standard cells are
+newer than that run. They come from `signoff sim` runs of commit b4dc3d6, one
+run each, with the amplifier extracted in the shutdown bench.
+
+| row | limit | result | run |
+|---|---|---|---|
+| sequencer bench failures (wake-up counts, en low in each state, en back within a clock, clock stopped in READY, pg_raw high from BIAS, pg_raw chatter) | 0 | 0 | `sequencer`, Verilator |
+| unknown outputs after reset | 0 | 0 | `sequencer`, Icarus |
+| routing and antenna violations | 0 | 0, 0 | `flow`, sky130hd |
+| setup and hold slack at the slow corner (ss, -40 C, 1.60 V), 5% derate | 0 ns | 118.79 ns, 0.671 ns | `flow`, routed design |
+| setup and hold slack at the fast corner (ff, -40 C, 1.95 V), 5% derate | 0 ns | 119.62 ns, 0.199 ns | `flow`, routed design |
+| power-down input current, with the sequencer's cells | 2 uA | 0.0296 uA | `shutdown`, ff_hot |
+
 The extracted amplifier costs some margin against the same rows on its
 schematic (clean-clone CI run of 2b91e13, the amplifier unchanged until
 47e3db7): the phase margin falls from 66.9 to 53.8 deg, the ripple rises from
 27.1 to 29.5 mV, the load-step undershoot from 138 to 173 mV and the return
 undershoot from 173 to 218 mV, all worst over the corners. The power-down
-current does not include the sequencer's standard cells, because the sequencer
-is co-simulated as RTL (d_cosim with a Verilator library) and draws no current.
+current of the table above (0.0125 uA) leaves out the sequencer's standard cells,
+because every bench but shutdown co-simulates the sequencer as RTL (d_cosim with
+a Verilator library), which draws no current. The shutdown bench now simulates
+the sequencer's gate-level netlist on the kit's hd cells, so its figure of
+0.0296 uA includes the cells' leakage, apart from their drain junctions, which
+the kit's cell netlists leave without areas.
 
 Rows of the specification that are not met, and parts that are not built yet
-(the model, the sequencer's own bench and flow, two planted faults, the
-datasheet), are listed in `signoff/pending`, which CI prints, as are the misses
-of the runs outside CI. That `.ci/run` took 20 min 42 s on 8 cores (158 CPU
-minutes).
+(the model, its planted fault, the datasheet), are listed in `signoff/pending`,
+which CI prints, as are the misses of the runs outside CI. That `.ci/run` took
+20 min 42 s on 8 cores (158 CPU minutes).
 
 ## Layout
 
@@ -106,16 +122,42 @@ failures met while drawing it in `doc/notes.rst`.
 
 ![Amplifier layout](doc/amplifier_layout.png)
 
+## Sequencer
+
+`rtl/sequencer.sv` runs the wake-up on counts of the gated clock. Every
+whole-circuit bench co-simulates it through `cir/sequencer.sp`, except the
+shutdown bench, which includes `cir/sequencer_gates.sp`, the netlist that `make`
+synthesises with Yosys on the hd cells and writes with `abelift/gatelevel.py`.
+Both keep the output buffers of `cir/sequencer_outputs.sp`.
+
+The `sequencer` bench builds a self-checking Verilator testbench
+(`benches/logic/sequencer_tb.sv`) around a model of the output and of the
+power-good comparator (`benches/logic/analog_model.sv`), which makes pg_raw from
+the sequencer's outputs with the 98.5 and 97.0% thresholds. A reference of the
+state table is compared with every output 1 ns after each clock edge, each move
+of en or pg_raw, and every 10 ns, and each wake-up is also checked by its clock
+counts. The same bench runs an Icarus reset test (`benches/logic/sequencer_reset.sv`)
+that counts x or z on any output from the first low on en.
+
+The `flow` bench runs the stock OpenROAD flow on sky130hd (`flow/config.mk`,
+`flow/constraint.sdc`) on scalar ports (`flow/sequencer_block.sv`), with slow
+and fast corners and timing repaired after the clock tree. `flow/report.tcl`
+then times the routed design at each corner with that corner's Liberty alone
+and the 5% derate, and `abelift/flow.py` reads the router's metrics and those
+reports.
+
 ## Files
 
 | path | contents |
 |---|---|
 | `cir/` | one SPICE subcircuit a block, and the top `abelift.sp` |
-| `rtl/sequencer.sv` | wake-up sequencer, co-simulated in ngspice through d_cosim and a Verilator library that ngspice's vlnggen builds; Icarus builds it for the logic's own benches |
+| `rtl/sequencer.sv` | wake-up sequencer, co-simulated in ngspice through d_cosim and a Verilator library that ngspice's vlnggen builds; Icarus builds it for the reset test |
+| `benches/logic/` | the sequencer's self-checking Verilator bench, its model of the output and comparator, and the Icarus reset test |
+| `flow/` | the sequencer's OpenROAD flow: configuration, constraints, post-tree repair, timing report and the script that runs them |
 | `layout/amplifier.py` | the amplifier's layout, drawn with klayout.db into `build/layout/amplifier.gds` |
 | `benches/` | ngspice testbenches: whole circuit, stability, doubler, and block benches in `block/` |
 | `tests/` | unit tests of the measurements, and the planted faults in `faults/` |
-| `abelift/` | Python measurements that the benches' post scripts use |
+| `abelift/` | Python measurements that the benches' post scripts use, the flow's report reader and the gate-level netlist writer |
 | `signoff/` | sign-off configurations (the converter, and the amplifier alone), the locked limits and the list of open items |
 | `doc/` | design review, design notes, the amplifier layout and its picture with the script that draws it |
 
@@ -135,6 +177,12 @@ The amplifier's GDS, and the layout picture from it:
 
     make build/layout/amplifier.gds
     make doc/amplifier_layout.png
+
+The sequencer's bench and reset test, and its OpenROAD flow (1 to 3 minutes),
+each in `build/`:
+
+    make sequencer-bench
+    make sequencer-flow
 
 The tests, as CI runs them (build from source, unit tests of the measurements,
 then the whole sign-off):
