@@ -4,7 +4,7 @@ SHELL := bash
 CONFIG := signoff/abelift.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all unit signoff wake offset-sign test crossings mismatch duty trim-compare clean
+.PHONY: all unit signoff wake offset-sign test crossings mismatch duty trim-compare model-fault clean
 
 all: build/sequencer.so build/sequencer.vvp build/layout/amplifier.gds
 
@@ -96,6 +96,27 @@ trim-compare: all
 	    held=$$(grep -h "^$$key = " $$log); full=$$(grep -h "^$$key = " $$other); \
 	    test -n "$$held" -a -n "$$full" || { echo "Error: no $$key in $$log or $$other"; exit 1; }; \
 	    printf '%s: %s | %s\n' "$$(echo $$log | cut -d/ -f4,7)" "$$held" "$${full#*= }"; \
+	  done; \
+	done
+
+# model bench at tt on the project and on a copy with the trim-segment fault applied, and the
+# model's trim step and output error of each
+MODEL_RUNS := build/model-fault
+MODEL_FIGURES := trim_code_model trim_step_min_pct trim_step_max_pct error_pct_0ua error_pct_1000ua ripple_error_pct
+model-fault: all
+	rm -rf $(MODEL_RUNS) && mkdir -p $(MODEL_RUNS)/copy
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(MODEL_RUNS)/copy
+	patch -p1 -d $(MODEL_RUNS)/copy < tests/faults/trim_segment_units.patch
+	$(MAKE) -C $(MODEL_RUNS)/copy all
+	signoff sim signoff/abelift.toml model --corner tt --samples 0 --out $(CURDIR)/$(MODEL_RUNS)/clean \
+	  | tee $(MODEL_RUNS)/clean.log
+	cd $(MODEL_RUNS)/copy && signoff sim signoff/abelift.toml model --corner tt --samples 0 \
+	  --out $(CURDIR)/$(MODEL_RUNS)/fault | tee $(CURDIR)/$(MODEL_RUNS)/fault.log
+	@for variant in clean fault; do \
+	  log=$(MODEL_RUNS)/$$variant/spec/model/tt/command.log; \
+	  for key in $(MODEL_FIGURES); do \
+	    line=$$(grep -h "^$$key = " $$log) || { echo "Error: no $$key in $$log"; exit 1; }; \
+	    echo "$$variant: $$line"; \
 	  done; \
 	done
 
