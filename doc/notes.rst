@@ -363,12 +363,74 @@ Overdrive latched at ss_cold
    ff_hot) and a recovery of 1.52, 1.62 and 1.51 us, and the ripple 28.7, 29.5 and
    28.8 mV.
 
+Model
+-----
+
+Figures in this section come from the model bench (``signoff sim``, one run a corner, no
+mismatch) on commit c18250a with the extracted amplifier, unless a note says otherwise. The
+model's own figures are equations on parameters from block runs, and its transistor ripple is a
+whole-converter run of its own. Notes that name a first run describe runs before that commit.
+
+Noise run refused its input source
+   ``.noise`` needs an input source with an AC value, and the held-phase deck's reference source
+   has none, so ngspice stopped the analysis. The injection source of the loop break at vout,
+   which couples through 1e-18 F while the loop is closed, now serves as the input. Only the
+   output noise is used.
+
+Footer noise came back as nan
+   At tt the two fingers of the active select footer gave -nan as their integrated
+   contributions, the kit's negative thermal noise of a fully-on nfet_g5v0d10v5. The bench sums
+   every element's integrated contribution itself, without the footer fingers, the idle keeper,
+   the trim switch that the code turns on and the divider's enable switch, and adds 4kT gds of
+   each through the transfer from a current source across it. In phase 1 at tt ngspice's total
+   was 219.4 uV and the total with the switches replaced 219.6 uV (10 Hz to 10 MHz).
+
+Average of an expression in a measure
+   ``meas tran ... avg v(vin)-v(bl)`` failed with "no such vector", and the bench stopped. The
+   difference is now made a vector with ``let`` first.
+
+Settling run too slow
+   The first amplifier transient for the incoming gate's settling ran 5.4 us of load plateaus
+   with a 0.2 ns maximum step and took 75 s of CPU at tt. With a 1 ns maximum step and plateaus
+   of 1.6 and 0.8 us it took 18.8 s, and the settling time moved from 4.95 to 4.93 ns at 1 mA and
+   from 11.1 to 10.3 ns at 0.5 mA.
+
+Select edge lost at the window's start
+   The settling measurement first took the select edges inside the last period of each plateau.
+   An edge that fell on the window's start was lost, as a unit test with edges on the period
+   grid showed. Edges are now taken a quarter period early, so every handover also ends inside
+   the run.
+
+Droop conductance taken at the mean top plate
+   With the output switch's conductance taken at the phase's mean top plate, the model gave
+   24.9 mV at 1 mA and tt against 28.7 mV of transistors (13.2% low, a run before commit
+   c18250a). Vsd falls through the phase and gds rises as the switch nears triode, and the droop
+   accrues late. The model now takes gds at the first and last top plate of the phase and weighs
+   the last twice, which is exact for a linear rise. It then gave 25.9 mV (10.1% low) at tt.
+
+Model low at ff_hot
+   At ff_hot the model gives 22.5 mV at 1 mA against 28.8 mV of transistors (22.1% low, over the
+   20% of the row). The handover term is 13.7 mV (2.64 ns of gap and 3.28 ns of settling) and the
+   droop 8.7 mV. The miss stands in ``signoff/pending``.
+
+Settling run oscillates at ss_cold
+   At ss_cold the settling run (clock generator, doubler, amplifier and divider with the loop
+   closed, started near the settled state) swings 167 mV peak to peak at 1 mA, with switch
+   current spikes of 8 mA forward and 21 mA backwards after each handover, and does so unchanged
+   from 1.4 to 4 us. The settling time then comes out at 30 ns at 1 mA and 115 ns at 0.25 mA,
+   and the model stops because the handover takes the whole half period (it would give 72.5 mV
+   at 1 mA against 29.4 mV of transistors). Feeding the amplifier's reference through the
+   soft-start block in READY, as the top does, did not change it. The whole converter at ss_cold
+   regulates with 29.4 mV of ripple, so the settling run still lacks something of the top. The
+   miss stands in ``signoff/pending``.
+
 Runs outside CI
 ---------------
 
 Figures of the longer runs that CI does not make, with the command that made
 them. They were run on commit 47e3db7 with the amplifier's schematic, and only
-the duty run again with the extracted amplifier. Misses are recorded as they
+the duty run again with the extracted amplifier. The model-fault run was made
+on commit c18250a with the extracted amplifier. Misses are recorded as they
 came.
 
 Crossings of the ranges
@@ -449,3 +511,14 @@ Re-enable with the offset forced to each sign
    the highest output was 0.4 and 0.0 mV above the settled output in BIAS and
    1.6 mV (0.052 and 0.053%) above it in SOFTSTART; the die without mismatch
    gave -0.1 and +1.3 mV.
+
+Model with the trim-segment fault
+   ``make model-fault`` ran the model bench at tt on the project and on a copy
+   with ``tests/faults/trim_segment_units.patch`` applied (five unit resistors
+   in the trim2 segment). The model's trim steps went from 0.452 and 0.577% to
+   -0.031 and 1.104% (smallest and largest), its trim code from 8 to 9, and
+   its output error from +0.073 to +0.054% at no load and from +0.016 to
+   -0.003% at 1 mA. The model then stood 11.6% from the transistor ripple,
+   against 10.1% without the fault. The divider bench on the same copy gives a
+   largest step of 1.097 to 1.110% over the three corners, so the fault fails
+   the row trim_step_max.

@@ -87,7 +87,7 @@ current does not include the sequencer's standard cells, because the sequencer
 is co-simulated as RTL (d_cosim with a Verilator library) and draws no current.
 
 Rows of the specification that are not met, and parts that are not built yet
-(the model, the sequencer's own bench and flow, two planted faults, the
+(the sequencer's own bench and flow, the planted logic fault, the
 datasheet), are listed in `signoff/pending`, which CI prints, as are the misses
 of the runs outside CI. That `.ci/run` took 20 min 42 s on 8 cores (158 CPU
 minutes).
@@ -115,7 +115,7 @@ failures met while drawing it in `doc/notes.rst`.
 | `layout/amplifier.py` | the amplifier's layout, drawn with klayout.db into `build/layout/amplifier.gds` |
 | `benches/` | ngspice testbenches: whole circuit, stability, doubler, and block benches in `block/` |
 | `tests/` | unit tests of the measurements, and the planted faults in `faults/` |
-| `abelift/` | Python measurements that the benches' post scripts use |
+| `abelift/` | Python measurements that the benches' post scripts use, and the model of output error and ripple with its bench |
 | `signoff/` | sign-off configurations (the converter, and the amplifier alone), the locked limits and the list of open items |
 | `doc/` | design review, design notes, the amplifier layout and its picture with the script that draws it |
 
@@ -135,6 +135,12 @@ The amplifier's GDS, and the layout picture from it:
 
     make build/layout/amplifier.gds
     make doc/amplifier_layout.png
+
+The model bench at tt, on the project and on a copy with the trim-segment fault
+applied, with the model's trim code, trim steps and output error of each,
+outside CI:
+
+    make model-fault
 
 The tests, as CI runs them (build from source, unit tests of the measurements,
 then the whole sign-off):
@@ -168,7 +174,7 @@ and the input current of each pair.
 
 All from simulations of commit 47e3db7, with the amplifier's schematic, except
 the second `make duty` row, which was run on commit c9631cc with the extracted
-amplifier. The design notes (runs outside CI) hold every figure.
+amplifier, and the `make model-fault` row. The design notes (runs outside CI) hold every figure.
 
 | run | figure | limit | result |
 |---|---|---|---|
@@ -184,6 +190,7 @@ amplifier. The design notes (runs outside CI) hold every figure.
 | `make trim-compare`, quiescent bench, tt, ss_cold, ff_hot and 6 samples at tt | trim code, untrimmed error and input current: held start against full wake-up | same code | code 8 in all 10 pairs of runs; within 0.003 percentage points and 0.04 uA |
 | `make duty`, ripple | ripple at 1 mA, duty 0.4 and 0.6 | 40 mV | 37.36 and 37.71 mV at ss_cold; 44.08 and 44.33 mV at ss_cold_low, missed |
 | `make duty`, ripple, extracted amplifier | ripple at 1 mA, duty 0.4 and 0.6 | 40 mV | 39.54 and 39.39 mV at ss_cold; 53.95 and 52.19 mV at ss_cold_low, missed |
+| `make model-fault`, model bench at tt, extracted amplifier (commit c18250a) | model's trim steps and code, error at 0 and 1 mA: without and with the trim-segment fault | steps 0.4 to 0.6% | 0.452 to 0.577%, code 8, +0.073 and +0.016%; -0.031 to 1.104%, code 9, +0.054 and -0.003% |
 
 ## Sign-off
 
