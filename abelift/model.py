@@ -27,8 +27,8 @@ class Load:
     loop_error: tuple        # fb minus the amplifier's reference input, V
     drive: tuple             # regulating gate drive, vh minus the gate, V
     gain: tuple              # DC gain from fb to the gate, V/V
-    gds: tuple               # output switch conductance at the phase's first and last top plate, S
     settle: float            # incoming gate's settling time, s
+    late_charge: float       # charge the active switch falls short of the load late in its phase, C
 
 
 @dataclass(frozen=True)
@@ -38,7 +38,6 @@ class Parameters:
     ratios: tuple            # fb / vout at trim codes 0 to 15
     ratio_sigma: float       # relative 1-sigma mismatch of the ratio at code 8
     gap: float               # time with neither output switch conducting, s
-    flying: float            # flying capacitor, F
     output: float            # output capacitor, F
     loads: tuple             # Load at every current of LOADS
     noise: tuple             # integrated output noise of each held phase, V rms
@@ -62,7 +61,7 @@ class Parameters:
             raise ModelError(f"{len(self.ratios)} divider ratios, 16 trim codes expected")
         if any(not 0 < ratio < 1 for ratio in self.ratios):
             raise ModelError("a divider ratio lies outside 0 to 1")
-        for name in ("vref", "flying", "output", "gap"):
+        for name in ("vref", "output", "gap"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"{name} must be positive")
         if sorted(load.current for load in self.loads) != sorted(LOADS):
@@ -73,7 +72,7 @@ class Parameters:
                 raise ModelError(f"the held loop at {load.current} A lacks a phase")
             if any(gain <= 0 for gain in load.gain):
                 raise ModelError(f"the amplifier's DC gain at {load.current} A is not positive")
-            if len(load.gds) != 2 or min(load.gds) < 0 or load.settle < 0 or load.switch_current < load.current:
+            if load.late_charge < 0 or load.settle < 0 or load.switch_current < load.current:
                 raise ModelError(f"the power-stage figures at {load.current} A are not physical")
         if len(self.noise) != 2:
             raise ModelError("the noise needs one figure for each phase")
@@ -143,12 +142,10 @@ def handover(current, gap, settle, output_capacitor):
     return current * (gap + settle) / output_capacitor
 
 
-def droop(gds, current, flying, output_capacitor, time):
-    """Output fall as the active top plate droops at I/Cf and the switch, its gate held against its
-    source, passes gds times the lost Vsd into Cout over the time left in the phase. gds runs from
-    its first to its last value as Vsd falls, so the later one weighs twice."""
-    first, last = gds
-    return (first + 2 * last) / 3 * (current / flying) * time ** 2 / (2 * output_capacitor)
+def droop(late_charge, output_capacitor):
+    """Output fall late in the phase, where the switch current has dropped below the load as the
+    active top plate droops and the gate relaxes from its handover overshoot."""
+    return late_charge / output_capacitor
 
 
 def step(parameters, current):
@@ -165,7 +162,7 @@ def ripple_terms(parameters, current):
         raise ModelError(f"the handover at {current} A takes the whole half period")
     return {
         "handover": handover(load.switch_current, parameters.gap, load.settle, parameters.output),
-        "droop": droop(load.gds, load.switch_current, parameters.flying, parameters.output, rest),
+        "droop": droop(load.late_charge, parameters.output),
         "step": step(parameters, current),
     }
 

@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model, spice
-from .measure import MeasureError, checked, crossings, mean
+from .measure import MeasureError, checked, crossings, mean, window
 from .post import read_waves
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,6 +27,8 @@ NOISE_BAND = (10.0, 10e6)
 MISMATCH_COPIES = 16
 # settle run: each load is held until its window, the last period of the plateau
 PLATEAUS = ((1e-3, 1.4e-6), (500e-6, 2.2e-6), (250e-6, 3.0e-6), (0.0, 3.8e-6))
+# amplifier nodes that the settle run starts from, at their held-loop level
+SEED_NODES = ("n1", "gdfc", "d1")
 
 
 class BenchError(RuntimeError):
@@ -220,24 +222,21 @@ def held_deck(header, netlist, vdd, vref, phase, tops, replaced, temperature):
                         for index, (low, high) in enumerate(groups))
     params = " ".join(f"acrep{index}=0" for index in range(len(groups))) or ""
     gate = "gl" if phase == 1 else "gr"
-    switch = "xpower.xml2" if phase == 1 else "xpower.xmr2"
-    device = "sky130_fd_pr__pfet_g5v0d10v5"
     lines = []
     for current in model.LOADS:
         tag = model.name_of(current)
-        for edge, top in (("first", tops[current][0]), ("last", tops[current][2])):
-            lines += [f"alterparam iload = {current}", f"alterparam top = {top}", "reset", "op",
-                      f"let gds_{edge}_{tag} = @m.{switch}.m{device}[gds]", f"print gds_{edge}_{tag}"]
-        lines += [f"alterparam iload = {current}", f"alterparam top = {tops[current][1]}", "reset", "op",
+        lines += [f"alterparam iload = {current}", f"alterparam top = {tops[current]}", "reset", "op",
                   f"let drive_{tag} = v(vh) - v({gate})",
                   f"let loop_error_{tag} = v(fbd) - v(ref)",
                   f"let switch_{tag} = i(vsw)",
                   f"print drive_{tag} loop_error_{tag} switch_{tag}",
+                  *[f"let {node}_{tag} = v(xamp.{node})" for node in SEED_NODES],
+                  "print " + " ".join(f"{node}_{tag}" for node in SEED_NODES),
                   "ac lin 1 1 1",
                   f"let gain_{tag} = real(v({gate})/v(fbi))",
                   f"print gain_{tag}"]
     # loops closed for the noise, at 1 mA
-    lines += ["alterparam iload = 1m", f"alterparam top = {tops[1e-3][1]}",
+    lines += ["alterparam iload = 1m", f"alterparam top = {tops[1e-3]}",
               "alterparam lv = 1n", "alterparam cv = 1e-18", "alterparam lf = 1n", "alterparam cf = 1e-18",
               "reset", "op"]
     for name, (_, path) in replaced.items():
@@ -251,7 +250,7 @@ def held_deck(header, netlist, vdd, vref, phase, tops, replaced, temperature):
     return head(f"held phase {phase}", header, netlist) + f"""
 .option sparse
 .param vdd={vdd} vref={vref}
-.param phase={phase} iload=1m top={tops[1e-3][1]}
+.param phase={phase} iload=1m top={tops[1e-3]}
 .param left={{2-phase}} right={{phase-1}}
 * broken at fb for the DC gain, closed for the noise
 .param lv=1n cv=1e-18 lf=1e9 cf=1
@@ -266,9 +265,12 @@ set wr_singlescale
 """ + "\n".join(lines) + "\n.endc\n.end\n", groups
 
 
-def settle_deck(header, netlist, vdd, vref):
+def settle_deck(header, netlist, vdd, vref, seed, drive):
     """Clock generator, doubler, amplifier and divider with the loop closed, the load stepped down
-    from 1 mA to 0 in plateaus, for the incoming gate's settling at each load."""
+    from 1 mA to 0 in plateaus, for the incoming gate's settling and the late shortfall at each load.
+    seed holds the amplifier's inner nodes and drive the right gate's drive in the held loop at 1 mA."""
+    vh = 2 * vdd - 0.1
+    inner = " ".join(f"v(xamp.{node})={seed[node]:.6g}" for node in SEED_NODES)
     steps = [f"0 {PLATEAUS[0][0]:g}"]
     for (current, end), (following, _) in zip(PLATEAUS, PLATEAUS[1:]):
         steps += [f"{end:g} {current:g}", f"{end + 50e-9:g} {following:g}"]
@@ -314,8 +316,12 @@ cwsellb sellb 0 30f
 cwselrb selrb 0 30f
 cwnb nb 0 50f
 
-* START NEAR THE SETTLED STATE, the right plate discharging
-.ic v(vout)=3.0 v(vh)={2 * vdd - 0.1} v(tr)={2 * vdd - 0.1} v(br)={vdd} v(tl)={vdd} v(bl)=0
+* START AT THE HELD LOOP'S STATE, the right plate discharging
+* With vout held on target alone, the first stage starts at whichever rail the operating point
+* gives it. At ss_cold that was the right gate fully on, which drew vh below vout, and the
+* amplifier then lacked the headroom to turn the switch off again.
+.ic v(vout)=3.0 v(vh)={vh:.6g} v(tr)={vh:.6g} v(br)={vdd} v(tl)={vdd} v(bl)=0
+.ic {inner} v(gr)={vh - drive:.6g} v(gl)={vh:.6g}
 
 .control
 set num_threads=1
@@ -338,9 +344,11 @@ def ripple_deck(header, netlist):
 
 # MEASUREMENTS
 def settle_times(waves, plateaus=PLATEAUS, period=model.PERIOD):
-    """{load: settling time} from the last period of each plateau: the switch current's shortfall
-    from its mean after each incoming select's rise, until it first reaches the mean, in seconds of
-    full current, the mean of the two handovers."""
+    """{load: (settling time, late shortfall)} from the last period of each plateau, the means of the
+    two handovers. The settling time is the switch current's shortfall from its mean after the
+    incoming select's rise, until it first reaches the mean, in seconds of full current. The late
+    shortfall is the charge by which the current falls below its mean late in the phase before,
+    until the outgoing select falls."""
     time = waves["time"]
     current = waves["i(vsw)"]
     level = 0.5 * float(np.median(waves["v(vh)"]))
@@ -351,21 +359,24 @@ def settle_times(waves, plateaus=PLATEAUS, period=model.PERIOD):
             raise MeasureError(f"no switch current in the window ending at {end:g} s")
         # edges a quarter period early, so that each handover ends inside the run
         start, stop = end - 1.25 * period, end - 0.25 * period
-        times = []
-        for select in ("v(sell)", "v(selr)"):
-            edges = [moment for moment in crossings(time, waves[select], level, +1) if start <= moment < stop]
+        settles, lates = [], []
+        for incoming, outgoing in (("v(sell)", "v(selr)"), ("v(selr)", "v(sell)")):
+            edges = [moment for moment in crossings(time, waves[incoming], level, +1) if start <= moment < stop]
             if len(edges) != 1:
-                raise MeasureError(f"{len(edges)} rising edges of {select} in the window ending at {end:g} s")
-            times.append(shortfall(time, current, average, edges[0], edges[0] + period / 2))
-        found[load] = sum(times) / 2
+                raise MeasureError(f"{len(edges)} rising edges of {incoming} in the window ending at {end:g} s")
+            falls = [moment for moment in crossings(time, waves[outgoing], level, -1)
+                     if edges[0] - period / 2 < moment <= edges[0] + period / 20]
+            if not falls:
+                raise MeasureError(f"{outgoing} does not fall by its handover at {edges[0]:g} s")
+            settles.append(shortfall(time, current, average, edges[0], edges[0] + period / 2))
+            lates.append(late_shortfall(time, current, average, edges[0] - period / 2, falls[-1]))
+        found[load] = (sum(settles) / 2, sum(lates) / 2)
     return found
 
 
 def shortfall(time, current, average, start, stop):
     """Integral of (1 - i/average) from start until i first reaches the average."""
-    time, current = checked(time, current)
-    inside = (time >= start) & (time <= stop)
-    moments, values = time[inside], current[inside]
+    moments, values = window(*checked(time, current), start, stop)
     reached = np.nonzero(values >= average)[0]
     if len(reached) == 0:
         raise MeasureError(f"the switch current never reaches its mean of {average:g} A after {start:g} s")
@@ -373,6 +384,18 @@ def shortfall(time, current, average, start, stop):
     if last < 2:
         return 0.0
     return float(np.trapezoid(1 - values[:last] / average, moments[:last]))
+
+
+def late_shortfall(time, current, average, start, stop):
+    """Charge of (average - i) from the last moment before stop at which i was at its average."""
+    moments, values = window(*checked(time, current), start, stop)
+    above = np.nonzero(values >= average)[0]
+    if len(above) == 0:
+        raise MeasureError(f"the switch current stays below its mean of {average:g} A from {start:g} s")
+    first = above[-1]
+    if first >= len(values) - 1:
+        return 0.0
+    return float(np.trapezoid(np.clip(average - values[first:], 0, None), moments[first:]))
 
 
 def transfer(path):
@@ -458,12 +481,11 @@ def block_results(runs, vdd, vref, temperature, netlist_text):
     results["gap"] = power["gap_ns"] * 1e-9
     results["power"] = power
 
-    # top plate at the start, middle and end of a discharge phase at each load
+    # top plate in the middle of a discharge phase at each load
     tops = {}
     for current in model.LOADS:
         start = 2 * vdd - power["deficit_mv"] * 1e-3 * current / 1e-3 - current * power["bottom_ohm"]
-        fall = current * model.PERIOD / 2 / results["flying"]
-        tops[current] = (start, start - fall / 2, start - fall)
+        tops[current] = start - current * model.PERIOD / 4 / results["flying"]
 
     held, noise = {}, []
     for phase in (1, 2):
@@ -476,7 +498,11 @@ def block_results(runs, vdd, vref, temperature, netlist_text):
     results["noise"] = noise
     results["replaced"] = {phase: sorted(replaced_devices(netlist_text, phase)) for phase in (1, 2)}
 
-    folder, _ = runs.run("settle", settle_deck(runs.header, runs.netlist, vdd, vref))
+    names = [f"{node}_1000ua" for node in SEED_NODES] + ["drive_1000ua"]
+    seed = spice.take(held[2], names, "held phase 2")
+    folder, _ = runs.run("settle", settle_deck(runs.header, runs.netlist, vdd, vref,
+                                               {node: seed[f"{node}_1000ua"] for node in SEED_NODES},
+                                               seed["drive_1000ua"]))
     try:
         settle = settle_times(read_waves(folder / "settle.txt"))
     except MeasureError as error:
@@ -485,8 +511,7 @@ def block_results(runs, vdd, vref, temperature, netlist_text):
     loads = []
     for current in model.LOADS:
         tag = model.name_of(current)
-        names = [f"drive_{tag}", f"loop_error_{tag}", f"switch_{tag}", f"gds_first_{tag}", f"gds_last_{tag}",
-                 f"gain_{tag}"]
+        names = [f"drive_{tag}", f"loop_error_{tag}", f"switch_{tag}", f"gain_{tag}"]
         phases = [spice.take(held[phase], names, f"held phase {phase}") for phase in (1, 2)]
         loads.append({
             "current": current,
@@ -494,8 +519,8 @@ def block_results(runs, vdd, vref, temperature, netlist_text):
             "loop_error": [found[f"loop_error_{tag}"] for found in phases],
             "drive": [found[f"drive_{tag}"] for found in phases],
             "gain": [found[f"gain_{tag}"] for found in phases],
-            "gds": [sum(found[f"gds_{edge}_{tag}"] for found in phases) / 2 for edge in ("first", "last")],
-            "settle": settle[current],
+            "settle": settle[current][0],
+            "late_charge": settle[current][1],
         })
     results["loads"] = loads
     return results
@@ -586,7 +611,7 @@ def print_figures(parameters, results, figures, ripple, temperature):
     print(f"deficit_mv = {power['deficit_mv']:.6g}")
     print(f"bottom_switch_ohm = {power['bottom_ohm']:.6g}")
     print(f"output_switch_ohm = {power['output_ohm']:.6g}")
-    print(f"flying_pf = {1e12 * parameters.flying:.6g}")
+    print(f"flying_pf = {1e12 * results['flying']:.6g}")
     print(f"output_pf = {1e12 * parameters.output:.6g}")
     for load in parameters.loads:
         tag = model.name_of(load.current)
@@ -594,9 +619,8 @@ def print_figures(parameters, results, figures, ripple, temperature):
         for phase in (1, 2):
             print(f"loop_error_mv_p{phase}_{tag} = {1e3 * load.loop_error[phase - 1]:.6g}")
             print(f"gain_p{phase}_{tag} = {load.gain[phase - 1]:.6g}")
-        print(f"gds_first_ms_{tag} = {1e3 * load.gds[0]:.6g}")
-        print(f"gds_last_ms_{tag} = {1e3 * load.gds[1]:.6g}")
         print(f"settle_ns_{tag} = {1e9 * load.settle:.6g}")
+        print(f"late_charge_pc_{tag} = {1e12 * load.late_charge:.6g}")
     print("* MODEL")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

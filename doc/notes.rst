@@ -367,7 +367,8 @@ Model
 -----
 
 Figures in this section come from the model bench (``signoff sim``, one run a corner, no
-mismatch) on commit c18250a with the extracted amplifier, unless a note says otherwise. The
+mismatch) with the extracted amplifier, on the commit that took the droop from the settling run
+(the one after c18250a), unless a note names another run. The
 model's own figures are equations on parameters from block runs, and its transistor ripple is a
 whole-converter run of its own. Notes that name a first run describe runs before that commit.
 
@@ -401,28 +402,35 @@ Select edge lost at the window's start
    grid showed. Edges are now taken a quarter period early, so every handover also ends inside
    the run.
 
-Droop conductance taken at the mean top plate
-   With the output switch's conductance taken at the phase's mean top plate, the model gave
-   24.9 mV at 1 mA and tt against 28.7 mV of transistors (13.2% low, a run before commit
-   c18250a). Vsd falls through the phase and gds rises as the switch nears triode, and the droop
-   accrues late. The model now takes gds at the first and last top plate of the phase and weighs
-   the last twice, which is exact for a linear rise. It then gave 25.9 mV (10.1% low) at tt.
+Droop taken from the switch's conductance
+   The first droop term passed the top plate's fall through the output switch's conductance,
+   taken from the held loop's operating points at the first and last top plate of a phase
+   (0.33 to 0.40 mS at ff_hot). It gave 24.9 mV at 1 mA and tt against 28.7 mV of transistors
+   when taken at the mean top plate alone, and 22.5 mV against 28.8 mV at ff_hot (22.1% low)
+   with the two ends. In the settling run the switch current after a handover overshoots to
+   about 1.6 mA and falls to about 0.8 mA by the end of the phase at 1 mA, ten times faster than
+   0.37 mS across the top plate's 190 mV of droop gives, because the incoming gate also relaxes
+   from the overshoot that makes up the handover's charge. The droop term is now the charge by
+   which the switch current falls below its mean late in the phase, until the outgoing select
+   falls, taken from the same settling run. With the handover term it gives 28.05, 28.39 and
+   27.87 mV at tt, ss_cold and ff_hot against 28.74, 29.37 and 28.85 mV of its own transistor
+   runs, 2.39, 3.32 and 3.38% low, with 13.8 CPU minutes for the three corners. The conductance
+   runs were dropped from the held-phase deck.
 
-Model low at ff_hot
-   At ff_hot the model gives 22.5 mV at 1 mA against 28.8 mV of transistors (22.1% low, over the
-   20% of the row). The handover term is 13.7 mV (2.64 ns of gap and 3.28 ns of settling) and the
-   droop 8.7 mV. The miss stands in ``signoff/pending``.
-
-Settling run oscillates at ss_cold
-   At ss_cold the settling run (clock generator, doubler, amplifier and divider with the loop
-   closed, started near the settled state) swings 167 mV peak to peak at 1 mA, with switch
-   current spikes of 8 mA forward and 21 mA backwards after each handover, and does so unchanged
-   from 1.4 to 4 us. The settling time then comes out at 30 ns at 1 mA and 115 ns at 0.25 mA,
-   and the model stops because the handover takes the whole half period (it would give 72.5 mV
-   at 1 mA against 29.4 mV of transistors). Feeding the amplifier's reference through the
-   soft-start block in READY, as the top does, did not change it. The whole converter at ss_cold
-   regulates with 29.4 mV of ripple, so the settling run still lacks something of the top. The
-   miss stands in ``signoff/pending``.
+Settling run latched at ss_cold
+   The settling run (clock generator, doubler, amplifier and divider with the loop closed) first
+   started with vout, vh and the plates held near their settled levels and every other node
+   from the operating point. At ss_cold it swung 167 mV peak to peak at 1 mA, unchanged from 1.4
+   to 4 us, with switch current spikes of 8 mA forward and 21 mA backwards after each handover.
+   With vout held exactly on target the operating point leaves the first stage at whichever rail
+   it finds, and at ss_cold that was the right gate fully on. The flying capacitor then emptied
+   into vout each phase, vh fell to 2.8 V, below vout, and the amplifier lacked the headroom to
+   turn the switch off again. Starting the output 50 mV high instead put the gate off, and the
+   output then fell to 2.7 V and stayed there for microseconds, the high side's wind-up. The run
+   now starts n1, gdfc and d1 and the active gate at their levels in the held loop at 1 mA, from
+   the held-phase run of the same corner, and regulates at every corner (28 to 30 mV peak to
+   peak at 1 mA at ss_cold). The whole converter never starts from such a state, because it
+   ramps up through the soft-start.
 
 Runs outside CI
 ---------------

@@ -12,10 +12,10 @@ def results():
     """Block results of a round design: code 8 gives exactly 3.00 V with 1.2 V at fb."""
     ratios = [0.4 * (1 + 0.005 * (code - 8)) ** -1 for code in range(16)]
     loads = [{"current": current, "switch_current": current + 30e-6, "loop_error": [0.0, 0.0],
-              "drive": [0.9 + 0.2 * current / 1e-3] * 2, "gain": [400.0, 400.0], "gds": [0.5e-3 * current / 1e-3] * 2,
-              "settle": 5e-9} for current in LOADS]
+              "drive": [0.9 + 0.2 * current / 1e-3] * 2, "gain": [400.0, 400.0], "settle": 5e-9,
+              "late_charge": 4e-12 * current / 1e-3} for current in LOADS]
     return {"vref": 1.2, "reference_error": 0.0, "ratios": ratios, "ratio_sigma": 1e-3, "gap": 3e-9,
-            "flying": 500e-12, "output": 500e-12, "loads": loads, "noise": [100e-6, 120e-6]}
+            "output": 500e-12, "loads": loads, "noise": [100e-6, 120e-6]}
 
 
 def parameters(change=None):
@@ -26,11 +26,9 @@ def parameters(change=None):
 
 
 # KNOWN ANSWERS
-def test_droop_of_a_held_gate_over_a_known_time():
-    # 1 mS passes the top plate's 2 V/us fall into 500 pF for 100 ns
-    assert model.droop((1e-3, 1e-3), 1e-3, 500e-12, 500e-12, 100e-9) == pytest.approx(0.020)
-    # a conductance that rises linearly from zero gives two thirds of that
-    assert model.droop((0.0, 1e-3), 1e-3, 500e-12, 500e-12, 100e-9) == pytest.approx(0.020 * 2 / 3)
+def test_droop_of_a_current_short_by_a_known_amount_for_a_known_time():
+    # 0.1 mA short for 100 ns on 500 pF
+    assert model.droop(0.1e-3 * 100e-9, 500e-12) == pytest.approx(0.020)
 
 
 def test_handover_is_the_charge_that_no_switch_delivers():
@@ -49,9 +47,8 @@ def test_round_design_trims_to_code_8_and_the_target():
 def test_ripple_adds_its_three_terms():
     found = parameters(lambda source: source["loads"][0].update(loop_error=[1e-3, -1e-3]))
     terms = model.ripple_terms(found, 1e-3)
-    rest = model.PERIOD / 2 - 3e-9 - 5e-9
     assert terms["handover"] == pytest.approx(1.03e-3 * 8e-9 / 500e-12)
-    assert terms["droop"] == pytest.approx(0.5e-3 * (1.03e-3 / 500e-12) * rest ** 2 / 1e-9)
+    assert terms["droop"] == pytest.approx(4e-12 / 500e-12)
     assert terms["step"] == pytest.approx(2e-3 / 0.4)
     assert model.ripple(found, 1e-3) == pytest.approx(sum(terms.values()))
 
@@ -100,7 +97,6 @@ def test_lower_gain_gives_more_load_error(gain):
 
 @pytest.mark.parametrize("key, factor, rises", [
     ("gap", 0.5, False), ("gap", 2.0, True),
-    ("flying", 0.5, True), ("flying", 2.0, False),
     ("output", 0.5, True), ("output", 2.0, False),
 ])
 def test_ripple_follows_each_scalar(key, factor, rises):
@@ -110,7 +106,7 @@ def test_ripple_follows_each_scalar(key, factor, rises):
 
 
 @pytest.mark.parametrize("key, factor, rises", [
-    ("settle", 0.5, False), ("settle", 2.0, True), ("gds", 0.5, False), ("gds", 2.0, True),
+    ("settle", 0.5, False), ("settle", 2.0, True), ("late_charge", 0.5, False), ("late_charge", 2.0, True),
 ])
 def test_ripple_follows_each_load_figure(key, factor, rises):
     base = model.ripple(parameters(), 1e-3)
@@ -178,7 +174,8 @@ def test_noise_of_a_missing_or_broken_device_fails():
 # MISSING OR GARBLED RESULTS
 @pytest.mark.parametrize("damage", [
     lambda source: source.pop("gap"),
-    lambda source: source.update(flying="500p"),
+    lambda source: source.update(output="500p"),
+    lambda source: source["loads"][1].update(late_charge=-1e-12),
     lambda source: source.update(output=math.nan),
     lambda source: source.update(ratios=source["ratios"][:15]),
     lambda source: source["loads"].pop(),

@@ -151,10 +151,41 @@ def handovers(first, second, mean=1e-3, period=200e-9, windows=((1e-3, 1.0e-6),)
 @pytest.mark.parametrize("first, second", [(2e-9, 6e-9), (6e-9, 2e-9)])
 def test_settling_is_the_mean_shortfall_of_the_two_handovers(first, second):
     waves = handovers(first, second)
-    found = model_bench.settle_times(waves, plateaus=((1e-3, 1.0e-6),))
+    settle, late = model_bench.settle_times(waves, plateaus=((1e-3, 1.0e-6),))[1e-3]
     # the ramp reaches the mean a little before its top, at 2 w (1 - 2 w / period)
     expected = [width * (1 - 2 * width / 200e-9) for width in (first, second)]
-    assert found[1e-3] == pytest.approx(sum(expected) / 2, rel=0.02)
+    assert settle == pytest.approx(sum(expected) / 2, rel=0.02)
+    assert late == pytest.approx(0.0, abs=1e-18)
+
+
+def declining(low, mean=1e-3, gap=4e-9, period=200e-9, end=1.0e-6):
+    """Switch current that is zero for gap after each select edge, then falls in a straight line to
+    low at the next edge, from a start that keeps the half period's mean at mean."""
+    time = np.arange(0, end + 1e-12, 0.05e-9)
+    sell = ((time % period) >= period / 2).astype(float) * 3.5
+    selr = ((time % period) < period / 2).astype(float) * 3.5
+    rest = period / 2 - gap
+    high = 2 * mean * (period / 2) / rest - low
+    into = time % (period / 2)
+    current = np.where(into < gap, 0.0, high - (high - low) * (into - gap) / rest)
+    return {"time": time, "i(vsw)": current, "v(sell)": sell, "v(selr)": selr, "v(vh)": np.full_like(time, 3.5)}
+
+
+@pytest.mark.parametrize("low", [0.6e-3, 0.9e-3])
+def test_late_shortfall_of_a_declining_current(low):
+    waves = declining(low)
+    settle, late = model_bench.settle_times(waves, plateaus=((1e-3, 1.0e-6),))[1e-3]
+    high = 2 * 1e-3 * 100e-9 / 96e-9 - low
+    slope = (high - low) / 96e-9
+    # the current passes its mean at (mean - low) / slope before the edge, a triangle after that
+    assert late == pytest.approx((1e-3 - low) ** 2 / (2 * slope), rel=0.02)
+    assert settle == pytest.approx(4e-9, rel=0.02)
+
+
+def test_late_shortfall_of_a_current_always_below_its_mean_fails():
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(MeasureError):
+        model_bench.late_shortfall(time, np.zeros_like(time), 1e-3, 0, 100e-9)
 
 
 def test_settling_without_an_edge_fails():
