@@ -400,12 +400,82 @@ Overdrive latched at ss_cold
    ff_hot) and a recovery of 1.52, 1.62 and 1.51 us, and the ripple 28.7, 29.5 and
    28.8 mV.
 
+Model
+-----
+
+Figures in this section come from the model bench (``signoff sim``, one run a corner, no
+mismatch) with the extracted amplifier, on the commit that took the droop from the settling run
+(the one after c18250a), unless a note names another run. The
+model's own figures are equations on parameters from block runs, and its transistor ripple is a
+whole-converter run of its own. Notes that name a first run describe runs before that commit.
+
+Noise run refused its input source
+   ``.noise`` needs an input source with an AC value, and the held-phase deck's reference source
+   has none, so ngspice stopped the analysis. The injection source of the loop break at vout,
+   which couples through 1e-18 F while the loop is closed, now serves as the input. Only the
+   output noise is used.
+
+Footer noise came back as nan
+   At tt the two fingers of the active select footer gave -nan as their integrated
+   contributions, the kit's negative thermal noise of a fully-on nfet_g5v0d10v5. The bench sums
+   every element's integrated contribution itself, without the footer fingers, the idle keeper,
+   the trim switch that the code turns on and the divider's enable switch, and adds 4kT gds of
+   each through the transfer from a current source across it. In phase 1 at tt ngspice's total
+   was 219.4 uV and the total with the switches replaced 219.6 uV (10 Hz to 10 MHz).
+
+Average of an expression in a measure
+   ``meas tran ... avg v(vin)-v(bl)`` failed with "no such vector", and the bench stopped. The
+   difference is now made a vector with ``let`` first.
+
+Settling run too slow
+   The first amplifier transient for the incoming gate's settling ran 5.4 us of load plateaus
+   with a 0.2 ns maximum step and took 75 s of CPU at tt. With a 1 ns maximum step and plateaus
+   of 1.6 and 0.8 us it took 18.8 s, and the settling time moved from 4.95 to 4.93 ns at 1 mA and
+   from 11.1 to 10.3 ns at 0.5 mA.
+
+Select edge lost at the window's start
+   The settling measurement first took the select edges inside the last period of each plateau.
+   An edge that fell on the window's start was lost, as a unit test with edges on the period
+   grid showed. Edges are now taken a quarter period early, so every handover also ends inside
+   the run.
+
+Droop taken from the switch's conductance
+   The first droop term passed the top plate's fall through the output switch's conductance,
+   taken from the held loop's operating points at the first and last top plate of a phase
+   (0.33 to 0.40 mS at ff_hot). It gave 24.9 mV at 1 mA and tt against 28.7 mV of transistors
+   when taken at the mean top plate alone, and 22.5 mV against 28.8 mV at ff_hot (22.1% low)
+   with the two ends. In the settling run the switch current after a handover overshoots to
+   about 1.6 mA and falls to about 0.8 mA by the end of the phase at 1 mA, ten times faster than
+   0.37 mS across the top plate's 190 mV of droop gives, because the incoming gate also relaxes
+   from the overshoot that makes up the handover's charge. The droop term is now the charge by
+   which the switch current falls below its mean late in the phase, until the outgoing select
+   falls, taken from the same settling run. With the handover term it gives 28.05, 28.39 and
+   27.87 mV at tt, ss_cold and ff_hot against 28.74, 29.37 and 28.85 mV of its own transistor
+   runs, 2.39, 3.32 and 3.38% low, with 13.8 CPU minutes for the three corners. The conductance
+   runs were dropped from the held-phase deck.
+
+Settling run latched at ss_cold
+   The settling run (clock generator, doubler, amplifier and divider with the loop closed) first
+   started with vout, vh and the plates held near their settled levels and every other node
+   from the operating point. At ss_cold it swung 167 mV peak to peak at 1 mA, unchanged from 1.4
+   to 4 us, with switch current spikes of 8 mA forward and 21 mA backwards after each handover.
+   With vout held exactly on target the operating point leaves the first stage at whichever rail
+   it finds, and at ss_cold that was the right gate fully on. The flying capacitor then emptied
+   into vout each phase, vh fell to 2.8 V, below vout, and the amplifier lacked the headroom to
+   turn the switch off again. Starting the output 50 mV high instead put the gate off, and the
+   output then fell to 2.7 V and stayed there for microseconds, the high side's wind-up. The run
+   now starts n1, gdfc and d1 and the active gate at their levels in the held loop at 1 mA, from
+   the held-phase run of the same corner, and regulates at every corner (28 to 30 mV peak to
+   peak at 1 mA at ss_cold). The whole converter never starts from such a state, because it
+   ramps up through the soft-start.
+
 Runs outside CI
 ---------------
 
 Figures of the longer runs that CI does not make, with the command that made
 them. They were run on commit 47e3db7 with the amplifier's schematic, and only
-the duty run again with the extracted amplifier. Misses are recorded as they
+the duty run again with the extracted amplifier. The model-fault run was made
+on commit c18250a with the extracted amplifier. Misses are recorded as they
 came.
 
 Crossings of the ranges
@@ -486,3 +556,14 @@ Re-enable with the offset forced to each sign
    the highest output was 0.4 and 0.0 mV above the settled output in BIAS and
    1.6 mV (0.052 and 0.053%) above it in SOFTSTART; the die without mismatch
    gave -0.1 and +1.3 mV.
+
+Model with the trim-segment fault
+   ``make model-fault`` ran the model bench at tt on the project and on a copy
+   with ``tests/faults/trim_segment_units.patch`` applied (five unit resistors
+   in the trim2 segment). The model's trim steps went from 0.452 and 0.577% to
+   -0.031 and 1.104% (smallest and largest), its trim code from 8 to 9, and
+   its output error from +0.073 to +0.054% at no load and from +0.016 to
+   -0.003% at 1 mA. The model then stood 11.6% from the transistor ripple,
+   against 10.1% without the fault. The divider bench on the same copy gives a
+   largest step of 1.097 to 1.110% over the three corners, so the fault fails
+   the row trim_step_max.
