@@ -83,8 +83,9 @@ Whether a row is met today is shown by ``signoff run`` and by
        vout as soon as the divider is enabled.
      - ``benches/reenable.sp`` with en low for 0.3 and 1 us at every corner,
        rows ``reenable_error`` and ``reenable_peak``. Off-times of 50 to 200 ns
-       fall inside the en filter's band (DR2-3). The sequencer's own bench case
-       with pg_raw high from BIAS on is not built yet (pending).
+       fall inside the en filter's band (DR2-3). The sequencer bench
+       (``benches/logic/sequencer_tb.sv``, row ``sequencer_bench``) has a warm
+       re-enable with pg_raw high from BIAS on.
    * - DR-7
      - At ss, 1.7 V, -20 C with low capacitance the droop across the output
        switch gives 35 mV open loop, and 39 to 43 mV with the gap and the step
@@ -100,8 +101,11 @@ Whether a row is met today is shown by ``signoff run`` and by
        four clock edges and stays high.
      - minor
      - pgood falls at once with pg_raw, and only its rise is filtered.
-     - ``rtl/sequencer.sv`` (combinational fall). The sequencer's own bench
-       case with the clock stopped is not built yet (pending).
+     - ``rtl/sequencer.sv`` (combinational fall). The sequencer bench stops
+       the clock in READY at 1 mA and checks that pgood falls with pg_raw
+       (row ``sequencer_bench``), and the planted fault
+       ``pgood_waits_for_clock``, which makes pgood wait for a clock edge, is
+       caught by that row.
    * - DR-9
      - In OFF and BIAS a soft-start resistor held at 0 V draws 6 to 12 uA from
        vref.
@@ -115,9 +119,11 @@ Whether a row is met today is shown by ``signoff run`` and by
      - Budget of 0.75 uA. Wide devices that are off in power-down are 5 V or
        high-Vt. The sequencer's share comes from its gate-level netlist once the
        flow exists, and is an estimate until then.
-     - ``benches/shutdown.sp`` at ff_hot (row ``shutdown_current``). The
-       co-simulated sequencer draws no current, so its leakage is not in the
-       figure yet (pending).
+     - ``benches/shutdown.sp`` at ff_hot (row ``shutdown_current``), which
+       simulates the sequencer's gate-level netlist on the kit's hd cells in
+       place of the co-simulated RTL, so the figure includes the cells'
+       leakage. The kit's cell netlists give no junction areas, so the cells'
+       drain junctions are left out.
    * - R2-1
      - In BIAS the amplifier's reference follows its own feedback, so an
        offset can turn an output switch on and run VOUT towards 2 VIN at no
@@ -173,7 +179,12 @@ Whether a row is met today is shown by ``signoff run`` and by
      - A handover term from an amplifier transient with the selects toggling,
        the gap from a clock generator run and the capacitances from a MIM run
        at the corner.
-     - Not built yet. The model and its row ``model_ripple`` are pending.
+     - Row ``model_ripple`` at every corner (``abelift/model_bench.py``), and
+       the model's own tests (``tests/test_model.py``,
+       ``tests/test_model_bench.py``) with known answers. The settling run
+       showed that the late part of each phase is as large as the handover
+       term, so the droop is the switch current's late shortfall from that run
+       (design notes, Model).
    * - DR2-2
      - At a 40/60 clock the long phase droops further, and the headroom falls
        from 185 to about 138 mV.
@@ -214,7 +225,11 @@ Whether a row is met today is shown by ``signoff run`` and by
      - moderate
      - Their contributions are replaced with the thermal noise of their
        on-resistance, and the total is labelled an estimate.
-     - Not built yet. The model is pending.
+     - The model bench picks those devices by their nets in each held phase
+       and adds 4kT gds of each through its own transfer; the noise test on a
+       resistor with a flat transfer has a known answer
+       (``tests/test_model.py``). Every printed noise figure says that it is
+       an estimate from .noise.
    * - CM-1
      - After ready at no load, a bench source held the output at 3.3 V from
        22 to 27 us, and a 1 mA load at 28 us took the output to 0 V at tt and
