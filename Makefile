@@ -4,7 +4,7 @@ SHELL := bash
 CONFIG := signoff/abelift.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all unit signoff wake offset-sign test crossings mismatch duty trim-compare clean
+.PHONY: all unit signoff wake offset-sign test crossings mismatch duty trim-compare plots plots-model clean
 
 all: build/sequencer.so build/sequencer.vvp build/layout/amplifier.gds
 
@@ -66,11 +66,14 @@ mismatch: all
 	signoff sim runs/mismatch.toml startup --corner tt --samples 30 -j $(JOBS) \
 	  --out build/mismatch/startup | tee build/mismatch/startup.log
 
-# whole-circuit ripple at the ends of the clock's duty range, at ss_cold and its low-passive crossing
+# whole-circuit ripple and trimmed output at the ends of the clock's duty range, at every corner
+# and at the low-passive crossing
+DUTY_CORNERS := tt,ss_cold,ff_hot,ss_cold_low
+DUTY_BENCHES := ripple regulation
 duty: all
 	mkdir -p build/duty
-	signoff sim runs/crossings.toml ripple --corner ss_cold,ss_cold_low --at duty=0.4,0.6 --samples 0 \
-	  -j $(JOBS) --out build/duty/ripple | tee build/duty/ripple.log
+	signoff sim runs/crossings.toml $(DUTY_BENCHES) --corner $(DUTY_CORNERS) --at duty=0.4,0.6 \
+	  --samples 0 -j $(JOBS) --out build/duty/runs | tee build/duty/duty.log
 
 # production trim from the held start against a full wake-up: runs/full_wakeup_trim.patch applied to
 # a copy in build/, and the quiescent bench at tt, ss_cold, ff_hot and on 6 samples at tt in each
@@ -98,6 +101,25 @@ trim-compare: all
 	    printf '%s: %s | %s\n' "$$(echo $$log | cut -d/ -f4,7)" "$$held" "$${full#*= }"; \
 	  done; \
 	done
+
+# DATASHEET PLOTS
+# Runs at tt read by doc/plots.py, which draws the PNGs into doc/. plots-model then adds the
+# model's error and ripple against load from a run of the model bench.
+PLOTS := build/plots
+PLOT_BENCHES := startup ripple load_step regulation stability
+
+plots: all
+	python3 -m pip install --quiet --root-user-action=ignore matplotlib
+	mkdir -p $(PLOTS)
+	signoff sim $(CONFIG) $(PLOT_BENCHES) --corner tt --at vdd=1.8 --samples 0 -j $(JOBS) \
+	  --out $(PLOTS)/runs | tee $(PLOTS)/runs.log
+	python3 doc/plots.py --runs $(PLOTS)/runs
+
+plots-model: all
+	python3 -m pip install --quiet --root-user-action=ignore matplotlib
+	mkdir -p $(PLOTS)
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out $(PLOTS)/model | tee $(PLOTS)/model.log
+	python3 doc/plots.py --runs $(PLOTS)/runs --model $(PLOTS)/model
 
 test: all unit signoff
 	@echo "Open items (signoff/pending):"

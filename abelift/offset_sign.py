@@ -18,7 +18,7 @@ import sys
 from argparse import Namespace
 from pathlib import Path
 
-from . import post
+from . import post, runlog
 from .measure import MeasureError, mean
 
 CONFIG = "signoff/abelift.toml"
@@ -124,10 +124,7 @@ def reenable_figures(folder):
     waves = post.read_waves(folder / "waves.txt")
     figures = post.reenable(waves, Namespace(off=EN_FALLS))
     figures["settled_v"] = mean(waves["time"], waves["v(vout)"], EN_FALLS - 1e-6, EN_FALLS)
-    match = re.search(r"^loop_error_mv = (\S+)", (folder / "run.log").read_text(), re.M)
-    if not match:
-        raise SampleError(f"{folder / 'run.log'} has no loop_error_mv")
-    figures["loop_error_mv"] = float(match[1])
+    figures["loop_error_mv"] = runlog.figure(folder, "loop_error_mv")
     return figures
 
 

@@ -18,15 +18,15 @@ from .measure import (MeasureError, checked, count_edges, first_crossing, highes
 TARGET = 3.0
 
 
-def read_waves(path):
+def read_waves(path, scale="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"no waveform file {path}")
     lines = path.read_text().split("\n")
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path} has no header line of vector names")
+    if not names or names[0] != scale:
+        raise MeasureError(f"{path} has no header line of vector names starting with {scale}")
     try:
         rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
     except ValueError as error:

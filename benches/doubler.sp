@@ -6,7 +6,6 @@ doubler and clock generator testbench
 .param vdd=1.8
 .param iload=1.1m
 .param duty=0.5
-.csparam duty={duty}
 
 * SUPPLY AND INPUTS
 vvin vin 0 {vdd}
@@ -57,10 +56,10 @@ xgrd gr gra vh vh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=10 as=10 pd=41 ps=4
 
 .control
 set num_threads=1
-save v(vin) v(vh) v(tl) v(tr) v(bl) v(br) v(gl) v(gr) v(pl) v(nl) v(pr) v(nr) vvin#branch
-* the run ends 50 ns after the last falling clock edge, whatever the duty
-let tstop = 3.95u + 0.2u*duty
-tran 0.1n $&tstop 0 0.2n
+save v(xclockgen.ck) v(vin) v(vh) v(tl) v(tr) v(bl) v(br) v(gl) v(gr) v(pl) v(nl) v(pr) v(nr) vvin#branch
+* The clock generator's phases lag clk by about 50 ns, so the run ends 50 ns after the last phase
+* edge.
+tran 0.1n 4.1u 0 0.2n
 
 let vhalf = v(vin)[0]/2
 let glx = v(gl) - v(vh)/2
@@ -80,8 +79,10 @@ let deficit_mv = max(deficitl, deficitr)
 * HEADROOM AT THE END OF EACH DISCHARGE PHASE
 meas tran tdisl when v(pl)=vhalf rise=last
 meas tran tdisr when v(pr)=vhalf rise=last
-meas tran tlmin min v(tl) from=3.91u to=tdisl
-let rightfrom = 3.71u + 0.2u*duty
+* the last 60 ns of each discharge phase, clear of the top plate's rise at its start
+let leftfrom = tdisl - 60n
+let rightfrom = tdisr - 60n
+meas tran tlmin min v(tl) from=$&leftfrom to=tdisl
 meas tran trmin min v(tr) from=$&rightfrom to=tdisr
 let headroom_mv = 1e3*(min(tlmin, trmin) - 3.0)
 
@@ -103,7 +104,15 @@ meas tran tnrf when v(nr)=vhalf fall=last
 meas tran tprf when v(pr)=vhalf fall=last
 let dead_ns = 1e9*min(min(tnlr - tplr, tplf - tnlf), min(tnrr - tprr, tprf - tnrf))
 
-print deficit_mv headroom_mv gap_ns dead_ns
+* LENGTH OF THE CORRECTED CLOCK'S HIGH PHASE
+meas tran tckr when v(xclockgen.ck)=vhalf rise=last
+meas tran tckf when v(xclockgen.ck)=vhalf fall=last
+let phase_ns = 1e9*(tckf - tckr)
+if phase_ns < 0
+  let phase_ns = phase_ns + 200
+end
+
+print deficit_mv headroom_mv gap_ns dead_ns phase_ns
 
 * QUIESCENT INPUT CURRENT
 alterparam iload=0

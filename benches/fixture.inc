@@ -39,7 +39,7 @@ cready ready 0 1p
 * through 1 kohm. fb would otherwise still be on its way down from vout when SOFTSTART begins,
 * because the divider is open in power-down. At tload, just after regulate, the vout hold gives
 * way to the 1 mA load. The reference hold stays, as the bypass switch does in READY.
-.param tload=2.5u
+.param tload=3.2u
 .csparam tload={tload}
 .func handover(t) {min(1, max(0, (t - tload)/100n))}
 bhold vout 0 i=(1-vsel)*(1 - handover(time))*(v(vout) - 3.0)/1k

@@ -22,6 +22,9 @@ if tready > 19e-6
 end
 echo "ready_us = $&ready_us"
 echo "vout_pp_mv = $&vout_pp_mv"
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(vout)
 .endc
 
 .end

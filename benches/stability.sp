@@ -109,6 +109,9 @@ else
 end
 let ugf_mhz = ugf_hz/1e6
 print gain_db ugf_mhz pm_vout
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt tvdb tvph
 set pmv = "$&pm_vout"
 
 * BROKEN AT FB

@@ -23,7 +23,7 @@ echo "ready_us = $&ready_us"
 echo "loop_error_pct = $&loop_error_pct"
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(vout) v(en) v(pgood) v(xdut.pg_raw) v(vin)
+wrdata waves.txt v(vout) v(en) v(pgood) v(ready) v(xdut.pg_raw) v(vin)
 .endc
 
 .end

@@ -1,14 +1,45 @@
 .subckt clockgen vin vss vh clk en regulate pl nl pr nr sell sellb selr selrb clkg
 
+* DUTY CORRECTION
+* clk is filtered to a near-triangle on x and compared with its own mean on m. A triangle spends
+* half its period above its mean whatever its rise and fall times, so the phases stay near 100 ns
+* for a 40 to 60% clock. x sits at half of clk's level for the PMOS pair. The filter is passive
+* and runs in power-down on the clock's own current.
+xdr1 clk x vss sky130_fd_pr__res_high_po w=0.35 l=194
+xdr2 x vss vss sky130_fd_pr__res_high_po w=0.35 l=194
+* 100 kohm into 3 pF, so the ramps stay near straight
+xdc1 x vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+* two poles of 100 ns for the mean, which settles within the first clocks after power-up
+xdr3 x m1 vss sky130_fd_pr__res_high_po w=0.35 l=97
+xdc2 m1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xdr4 m1 m vss sky130_fd_pr__res_high_po w=0.35 l=97
+xdc3 m vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* comparator bias, about 5 uA, cut by en
+xdbd pb pb vin vin sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdbr pb pbe vss sky130_fd_pr__res_high_po w=0.35 l=200
+xdbe pbe en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdbu pb en vin vin sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* comparator, x on the diode side so that dco follows x
+xdct dct pb vin vin sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdcx dcd x dct vin sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdcm dco m dct vin sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdcl dcd dcd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdco dco dcd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdcz dco enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdi1n dci dco vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdi1p dci dco vin vin sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdi2n clkc dci vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdi2p clkc dci vin vin sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * ENABLE AND CLOCK GATE
 * Logic PMOS are high-Vt throughout, so the block leaks 3 nA at ff_hot in power-down.
 * the en device sits next to the output, so a toggling clk draws nothing from vin in power-down
 xenbn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xenbp enb en vin vin sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgan1 clkn en gx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgan2 gx clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgan2 gx clkc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgap1 clkn en vin vin sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgap2 clkn clk vin vin sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgap2 clkn clkc vin vin sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xckn ck clkn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xckp ck clkn vin vin sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xckbn ckb ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

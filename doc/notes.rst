@@ -25,6 +25,34 @@ Charge switch conducted backwards at turn-off
    plate within that delay. The doubler's no-load input current at tt fell from
    157 to 137 uA.
 
+Phases followed the clock's duty
+   The non-overlap latch took its phases from clk's own edges, so a 40 or 60%
+   clock gave discharge phases of 80 and 120 ns, and the long one droops about
+   45 mV further. At ss_cold_low (ss, 1.7 V, -20 C, low passives) the doubler
+   bench gave 118.1 and 117.9 mV of headroom at duty 0.4 and 0.6 (135.7 mV at
+   0.5), and the ripple at 1 mA reached 53.9 and 52.2 mV with the extracted
+   amplifier. The clock generator now restores equal phases ahead of the latch.
+   clk is filtered at half its level by 100 kohm and 3 pF, so x carries a
+   near-triangle, and a PMOS-input comparator (10 uA, off in power-down)
+   compares x with its mean, taken through two more poles of 100 ns. A triangle
+   spends half its period above its mean whatever the duty. At ss_cold_low the
+   phases now last 97.0 to 102.3 ns and the headroom is 133.5 to 136.0 mV over
+   duty 0.4 to 0.6. At the three corners they last 92.2 to 101.3 ns, shortest at
+   ff_hot, where the comparator's rising and falling delays differ most. A first
+   filter of 150 ns with a single 200 ns pole for the mean left 94.2 to 106.5 ns
+   and 130.4 mV, because its ramps were further from straight and its mean
+   carried more ripple.
+
+First clocks delayed by the duty correction
+   The duty filter starts from 0 V with the operating point, and x must come
+   within half the triangle's height of its mean before the comparator toggles.
+   The benches start the clock 0.2 us before en, so the sequencer's first clock
+   came up to 0.65 us later (ss_cold), and in the trim run regulate came at
+   2.45 us at tt and 2.85 us at ss_cold, against the load at 2.5 us. The trim
+   load now hands over at 3.2 us. pgood comes 14.05 to 14.66 us after en (14.00
+   before). The filter is passive, so a clock that runs before en keeps it
+   settled and a re-enable is not delayed.
+
 Amplifier
 ---------
 

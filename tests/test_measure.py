@@ -334,3 +334,23 @@ def test_overdrive_without_a_window_after_the_load_fails(tmp_path):
     time, vout = overdrive_wave(2.75, 2.72)
     write_waves(tmp_path / "waves.txt", ["v(vout)"], [time, vout])
     assert post.main(["overdrive", "--step", "40e-6", "--waves", str(tmp_path / "waves.txt")]) == 1
+
+
+# WAVEFORM FILES
+def test_wrdata_columns_are_read_by_name(tmp_path):
+    path = tmp_path / "loop.txt"
+    path.write_text(" frequency tvdb tvph\n 1.0e3 40.0 -0.1\n 1.0e6 -3.0 -2.0\n")
+    waves = post.read_waves(path, scale="frequency")
+    assert list(waves["tvdb"]) == [40.0, -3.0]
+    assert list(waves["tvph"]) == [-0.1, -2.0]
+    with pytest.raises(MeasureError):
+        post.read_waves(path)
+
+
+def test_short_or_missing_wrdata_fails(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("time v(vout)\n0 1\n1e-9\n")
+    with pytest.raises(MeasureError):
+        post.read_waves(path)
+    with pytest.raises(MeasureError):
+        post.read_waves(tmp_path / "none.txt")

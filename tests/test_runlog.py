@@ -1,0 +1,54 @@
+import pytest
+
+from abelift import runlog
+from abelift.measure import MeasureError
+
+LOG = """\
+trim_code = 8
+vout_noload         =  3.001234e+00 from=  2.100000e-05 to=  2.200000e-05
+vout_fullload       =  2.997e+00 from=  2.500000e-05 to=  2.600000e-05
+ready_us = 17.05
+ready_us = 17.05
+vout_pp_mv = -.5
+"""
+
+
+def test_value_of_a_meas_line_is_the_first_number():
+    assert runlog.printed(LOG, "vout_noload") == pytest.approx(3.001234)
+    assert runlog.printed(LOG, "vout_fullload") == pytest.approx(2.997)
+    assert runlog.printed(LOG, "vout_pp_mv") == pytest.approx(-0.5)
+
+
+def test_a_name_is_not_taken_for_a_longer_one():
+    with pytest.raises(MeasureError):
+        runlog.printed(LOG, "vout")
+
+
+def test_the_same_value_printed_twice_is_one_figure():
+    assert runlog.printed(LOG, "ready_us") == pytest.approx(17.05)
+
+
+def test_two_values_under_one_name_fail_in_either_order():
+    for text in ("x = 1\nx = 2\n", "x = 2\nx = 1\n"):
+        with pytest.raises(MeasureError):
+            runlog.printed(text, "x")
+
+
+def test_missing_or_garbled_figure_fails():
+    with pytest.raises(MeasureError):
+        runlog.printed(LOG, "undershoot_mv")
+    with pytest.raises(MeasureError):
+        runlog.printed("vout_pp_mv = nan\n", "vout_pp_mv")
+    with pytest.raises(MeasureError):
+        runlog.printed("vout_pp_mv = 3.0.1\n", "vout_pp_mv")
+
+
+def test_missing_run_log_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        runlog.figure(tmp_path, "vout_pp_mv")
+    (tmp_path / "run.log").write_text("vout_pp_mv = 29.5\n")
+    assert runlog.figure(tmp_path, "vout_pp_mv") == pytest.approx(29.5)
+    with pytest.raises(MeasureError):
+        runlog.figure(tmp_path, "vout_pp_mv", log="post.log")
+    (tmp_path / "post.log").write_text("undershoot_mv = 173\n")
+    assert runlog.figure(tmp_path, "undershoot_mv", log="post.log") == pytest.approx(173)
