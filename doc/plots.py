@@ -28,18 +28,18 @@ SIZE = (8, 5)  # inches at 100 dpi
 SOURCE = "transistors, extracted amplifier"
 
 
-def one_run(runs, bench, pattern=None):
-    """The single run folder of a bench, or the one whose name matches pattern."""
+def one_run(runs, bench, **params):
+    """The single run folder of a bench, or the one whose name holds each NAME_VALUE of params."""
     found = sorted(path.parent for path in (runs / "spec" / bench).glob("*/run.log"))
-    if pattern:
-        found = [path for path in found if re.search(pattern, path.name)]
+    for name, value in params.items():
+        found = [path for path in found if re.search(rf"(^|_){name}_{re.escape(str(value))}(_|$)", path.name)]
     if len(found) != 1:
-        raise MeasureError(f"{len(found)} runs of {bench} under {runs}" + (f" match {pattern}" if pattern else ""))
+        raise MeasureError(f"{len(found)} runs of {bench} under {runs} with {params or 'no parameters'}")
     return found[0]
 
 
-def label(commit, corner="tt"):
-    return f"{corner}, {SOURCE}, commit {commit}"
+def title(axes, text, commit, source=SOURCE):
+    axes.set_title(f"{text}\ntt, {source}, commit {commit}", fontsize=10)
 
 
 def save(figure, out, name, folders, notes):
@@ -59,7 +59,7 @@ def wakeup(runs, out, commit, notes):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True, height_ratios=(2, 1))
     top.plot(time, vector(waves, "v(vout)"), color="C0")
     top.set_ylabel("vout (V)")
-    top.set_title(f"Wake-up into 3 kohm after trim ({label(commit)})", fontsize=10)
+    title(top, "Wake-up into 3 kohm after trim", commit)
     top.grid(alpha=0.3)
     bottom.plot(time, vector(waves, "v(en)"), label="en", color="0.6")
     bottom.plot(time, vector(waves, "v(pgood)"), label="pgood", color="C1")
@@ -91,7 +91,7 @@ def ripple(runs, out, commit, notes):
     folder = one_run(runs, "ripple")
     peak = runlog.figure(folder, "vout_pp_mv")
     figure, axes = output_window(folder, 21e-6, 22e-6)
-    axes.set_title(f"Output at 1 mA, {peak:.1f} mV peak to peak ({label(commit)})", fontsize=10)
+    title(axes, f"Output at 1 mA, {peak:.1f} mV peak to peak", commit)
     save(figure, out, "ripple", [folder], notes)
 
 
@@ -102,8 +102,7 @@ def load_step(runs, out, commit, notes):
     recovery = runlog.figure(folder, "recovery_us", log="post.log")
     figure, axes = output_window(folder, 21e-6, 27e-6)
     axes.axvline(22, color="0.6", linestyle=":", label="0.1 to 1 mA in 100 ns")
-    axes.set_title(f"Load step: {undershoot:.0f} mV undershoot, {recovery:.2f} us to 1% ({label(commit)})",
-                   fontsize=10)
+    title(axes, f"Load step: {undershoot:.0f} mV undershoot, {recovery:.2f} us to 1%", commit)
     axes.legend(loc="lower right", fontsize=8)
     save(figure, out, "load_step", [folder], notes)
 
@@ -114,7 +113,7 @@ def loop_gain(runs, out, commit, notes):
     folders = []
     for held in (1, 2):
         for load, name in ((0, "0 mA"), (1e-3, "1 mA")):
-            folder = one_run(runs, "stability", rf"phase_{held}_iload_{load:g}(_|$)")
+            folder = one_run(runs, "stability", phase=held, iload=f"{load:g}")
             folders.append(folder)
             waves = read_waves(folder / "loop.txt", scale="frequency")
             frequency = waves["frequency"]
@@ -125,7 +124,7 @@ def loop_gain(runs, out, commit, notes):
             phase.semilogx(frequency, np.degrees(np.unwrap(np.radians(vector(waves, "tvph")))), style)
     gain.axhline(0, color="0.6", linewidth=0.8)
     gain.set_ylabel("loop gain (dB)")
-    gain.set_title(f"Loop broken at vout, held phases ({label(commit)})", fontsize=10)
+    title(gain, "Loop gain, broken at vout, in each held phase", commit)
     gain.legend(fontsize=8)
     gain.grid(alpha=0.3, which="both")
     phase.set_ylabel("phase (deg)")
@@ -152,10 +151,12 @@ def against_load(runs, out, commit, notes, model=None):
         bottom.plot(LOADS_UA, [runlog.figure(folder, f"ripple_mv_{load}ua") for load in LOADS_UA], "s-",
                     color="C1", label="model")
     top.set_ylabel("output error (%)")
-    top.set_title(f"Output error of 3.00 V and ripple after trim (tt, commit {commit})", fontsize=10)
+    title(top, "Output error from 3.00 V and ripple after trim", commit,
+          SOURCE + (" and model" if model is not None else ""))
     top.legend(fontsize=8)
     top.grid(alpha=0.3)
     bottom.set_ylabel("ripple (mV p-p)")
+    bottom.set_ylim(bottom=0)
     bottom.set_xlabel("load (uA)")
     bottom.grid(alpha=0.3)
     save(figure, out, "error_ripple", folders, notes)
