@@ -26,6 +26,7 @@ TARGET = 3.0
 LOADS_UA = (0, 250, 500, 1000)
 SIZE = (8, 5)  # inches at 100 dpi
 SOURCE = "transistors, extracted amplifier"
+DESIGN = ("cir", "rtl", "layout", "benches", "abelift", "signoff", "runs")
 
 
 def one_run(runs, bench, **params):
@@ -173,8 +174,8 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     args = parser.parse_args(argv)
     commit = git("rev-parse", "--short", "HEAD")
-    # the PNGs themselves are not a change of the design that made them
-    if git("status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)doc/*.png"):
+    # only a change to the design or its benches makes the commit's name wrong
+    if git("status", "--porcelain", "--untracked-files=no", "--", *DESIGN):
         commit += " with changes"
     notes = []
     try:
