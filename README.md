@@ -9,7 +9,8 @@ Regulation is pseudo-continuous, so no pass transistor follows the pump. In
 each half of a cross-coupled doubler the switch that discharges the flying
 capacitor into the output is, for its half period, the output device of a
 three-stage switchable amplifier. The two halves take turns every half period,
-so the loop stays closed. The amplifier is stabilised by time-multiplexed
+so the loop stays closed. The clock generator restores equal half periods from
+a clock of 40 to 60% duty. The amplifier is stabilised by time-multiplexed
 enhanced active-feedback frequency compensation (AFFC) and has no Miller
 capacitor. The technique follows H. Lee and P. K. T. Mok, "An SC Voltage
 Doubler with Pseudo-Continuous Output Regulation Using a Three-Stage Switchable
@@ -117,7 +118,7 @@ failures met while drawing it in `doc/notes.rst`.
 | `tests/` | unit tests of the measurements, and the planted faults in `faults/` |
 | `abelift/` | Python measurements that the benches' post scripts use |
 | `signoff/` | sign-off configurations (the converter, and the amplifier alone), the locked limits and the list of open items |
-| `doc/` | design review, design notes, the amplifier layout and its picture with the script that draws it |
+| `doc/` | design review, design notes, the amplifier layout and its picture with the script that draws it, and the datasheet's plots with `plots.py` |
 
 ## Commands
 
@@ -157,8 +158,9 @@ trimmed output at 1 mA (regulation bench) and the error after power-good
 (startup bench) on 30 fixed-seed samples at tt, and prints their worst, mean
 and mean plus or minus 3 sigma through the rows of `runs/mismatch.toml`. It
 takes about 60 whole-circuit runs. `make duty` runs the whole-circuit ripple
-with the clock's high time at 40 and 60% of the period at ss_cold and at the
-crossing ss_cold_low. `make trim-compare` runs the quiescent bench with the
+at 1 mA and the trimmed output at no load and 1 mA (regulation bench, at 1.7 and
+1.95 V) with the clock's high time at 40 and 60% of the period, at tt, ss_cold,
+ff_hot and the crossing ss_cold_low, which is 24 whole-circuit runs. `make trim-compare` runs the quiescent bench with the
 production trim from its held start and from a full wake-up (a copy of the
 project with `runs/full_wakeup_trim.patch` applied), at tt, ss_cold, ff_hot and
 on 6 fixed-seed samples at tt, and prints the trim code, the untrimmed error
@@ -184,6 +186,18 @@ amplifier. The design notes (runs outside CI) hold every figure.
 | `make trim-compare`, quiescent bench, tt, ss_cold, ff_hot and 6 samples at tt | trim code, untrimmed error and input current: held start against full wake-up | same code | code 8 in all 10 pairs of runs; within 0.003 percentage points and 0.04 uA |
 | `make duty`, ripple | ripple at 1 mA, duty 0.4 and 0.6 | 40 mV | 37.36 and 37.71 mV at ss_cold; 44.08 and 44.33 mV at ss_cold_low, missed |
 | `make duty`, ripple, extracted amplifier | ripple at 1 mA, duty 0.4 and 0.6 | 40 mV | 39.54 and 39.39 mV at ss_cold; 53.95 and 52.19 mV at ss_cold_low, missed |
+
+## Plots
+
+The datasheet's plots are drawn by `doc/plots.py` from runs at tt that `make plots`
+starts (wake-up, ripple at 1 mA, load step, loop gain in each held phase, and
+output error and ripple at 0 and 1 mA). The PNGs in `doc/` are generated and are
+committed with the script, and each names the commit it was made from. `make
+plots-model` adds the model's output error and ripple against load, and fails
+while the model bench is missing.
+
+    make plots
+    make plots-model
 
 ## Sign-off
 
