@@ -9,7 +9,8 @@ xdr1 clk x vss sky130_fd_pr__res_high_po w=0.35 l=194
 xdr2 x vss vss sky130_fd_pr__res_high_po w=0.35 l=194
 * 100 kohm into 3 pF, so the ramps stay near straight
 xdc1 x vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-* two poles of 100 ns for the mean, which settles within the first clocks after power-up
+* Two poles of 100 ns give the mean. They start from 0 V with the operating point, so a clock that
+* starts with en reaches the latch up to 0.65 us late.
 xdr3 x m1 vss sky130_fd_pr__res_high_po w=0.35 l=97
 xdc2 m1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xdr4 m1 m vss sky130_fd_pr__res_high_po w=0.35 l=97

@@ -53,6 +53,14 @@ First clocks delayed by the duty correction
    before). The filter is passive, so a clock that runs before en keeps it
    settled and a re-enable is not delayed.
 
+Planted p-well fault no longer caught
+   The planted fault that puts the charge switches' p-well on vss pushed the
+   deficit past 20 mV only in the 80 ns charge phase of a 40 or 60% clock. With
+   equal phases the doubler bench gives 4.7 to 19.3 mV with the fault (worst at
+   ss_cold, duty 0.6), against 1.5 to 3.7 mV without it, and at least 169 mV of
+   headroom, so neither doubler row fails at tt, ss_cold or ff_hot. The fault
+   stands in ``signoff/pending`` until it is aimed at a row that it breaks.
+
 Amplifier
 ---------
 
