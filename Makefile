@@ -72,10 +72,12 @@ DUTY_CORNERS := tt,ss_cold,ff_hot,ss_cold_low
 DUTY_BENCHES := ripple regulation
 duty: all
 	mkdir -p build/duty
+	status=0; \
 	for bench in $(DUTY_BENCHES); do \
 	  signoff sim runs/crossings.toml $$bench --corner $(DUTY_CORNERS) --at duty=0.4,0.6 --samples 0 \
-	    -j $(JOBS) --out build/duty/$$bench | tee build/duty/$$bench.log || exit 1; \
-	done
+	    -j $(JOBS) --out build/duty/$$bench | tee build/duty/$$bench.log || status=1; \
+	done; \
+	exit $$status
 
 # production trim from the held start against a full wake-up: runs/full_wakeup_trim.patch applied to
 # a copy in build/, and the quiescent bench at tt, ss_cold, ff_hot and on 6 samples at tt in each
