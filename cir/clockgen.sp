@@ -7,14 +7,14 @@
 * and runs in power-down on the clock's own current.
 xdr1 clk x vss sky130_fd_pr__res_high_po w=0.35 l=194
 xdr2 x vss vss sky130_fd_pr__res_high_po w=0.35 l=194
-* 100 kohm into 4 pF, so the ramps stay near straight
-xdc1 x vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-* Two poles of 130 ns give the mean. They start from 0 V with the operating point, so a clock that
+* 100 kohm into 3 pF, so the ramps stay near straight
+xdc1 x vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+* Two poles of 100 ns give the mean. They start from 0 V with the operating point, so a clock that
 * starts with en reaches the latch up to 0.65 us late.
 xdr3 x m1 vss sky130_fd_pr__res_high_po w=0.35 l=97
-xdc2 m1 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xdc2 m1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xdr4 m1 m vss sky130_fd_pr__res_high_po w=0.35 l=97
-xdc3 m vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xdc3 m vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * comparator bias, about 5 uA, cut by en
 xdbd pb pb vin vin sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdbr pb pbe vss sky130_fd_pr__res_high_po w=0.35 l=200
