@@ -179,15 +179,20 @@ Whether a row is met today is shown by ``signoff run`` and by
        from 185 to about 138 mV.
      - serious
      - The doubler bench and the whole-circuit fixture take a duty parameter
-       (clock high time over the period).
+       (clock high time over the period). The clock generator restores equal
+       phases: clk is filtered to a near-triangle and compared with its own
+       mean ahead of the non-overlap latch.
      - ``benches/doubler.sp`` at duty 0.4, 0.5 and 0.6 at every corner (rows
-       ``doubler_deficit`` and ``doubler_headroom``), and the planted fault
-       ``charge_switch_pwell`` (charge switches' p-well at VSS), which that
-       deficit row catches. ``make duty`` runs the whole-circuit ripple at
-       duty 0.4 and 0.6 at ss_cold and ss_cold_low, outside CI: 37.4 and
-       37.7 mV at ss_cold, and 44.1 and 44.3 mV at ss_cold_low against 40 mV,
-       a miss listed in ``signoff/pending``. With the extracted amplifier it
-       gives 39.5 and 39.4 mV, and 54.0 and 52.2 mV.
+       ``doubler_deficit`` and ``doubler_headroom``, with the phase's length).
+       The planted fault ``charge_switch_pwell`` (charge switches' p-well at
+       VSS) is no longer caught with equal phases and is listed in
+       ``signoff/pending``. ``make duty`` runs the whole-circuit ripple and
+       the trimmed output at duty 0.4 and 0.6 at tt, ss_cold, ff_hot and
+       ss_cold_low, outside CI. Before the correction the ripple was 39.5 and
+       39.4 mV at ss_cold and 54.0 and 52.2 mV at ss_cold_low with the
+       extracted amplifier. With it the ripple is at most 32.0 mV at the three
+       corners, and 40.2 and 39.3 mV at ss_cold_low against 40 mV, a miss
+       listed in ``signoff/pending``.
    * - DR2-4
      - With the extracted amplifier, the model, the flow and the faults, CI
        would pass the 30 minutes that it aims at.
@@ -270,8 +275,9 @@ Whether a row is met today is shown by ``signoff run`` and by
      - Figures in the design notes and the README under runs outside CI. On
        30 samples the output at 1 mA spans 2.9929 to 3.0054 V (sigma
        3.46 mV) and the error after pgood is at most 0.870%. At ss_cold_low the
-       doubler's headroom is 118 mV at duty 0.4 and 0.6 against 130 mV, a miss
-       listed in ``signoff/pending``; every other crossing figure is met.
+       doubler's headroom was 118 mV at duty 0.4 and 0.6 against 130 mV, and is
+       133.5 mV with the clock generator's duty correction; every other
+       crossing figure is met.
    * - DR3-1
      - The first-stage clamp tripped near the second stage's no-load current,
        so on mismatch samples at 1.95 V it engaged at no load and ran the

@@ -41,7 +41,11 @@ Phases followed the clock's duty
    ff_hot, where the comparator's rising and falling delays differ most. A first
    filter of 150 ns with a single 200 ns pole for the mean left 94.2 to 106.5 ns
    and 130.4 mV, because its ramps were further from straight and its mean
-   carried more ripple.
+   carried more ripple. The ripple at ss_cold_low is still 40.2 mV at duty 0.4
+   (the attempts below). The whole-circuit figures of this note and the three
+   that follow come from ``signoff sim`` with the extracted amplifier, on
+   commit 92bde15 and on copies of it with the wider switches and with the
+   larger filter (committed as eee9453, then reverted).
 
 First clocks delayed by the duty correction
    The duty filter starts from 0 V with the operating point, and x must come
@@ -50,8 +54,24 @@ First clocks delayed by the duty correction
    came up to 0.65 us later (ss_cold), and in the trim run regulate came at
    2.45 us at tt and 2.85 us at ss_cold, against the load at 2.5 us. The trim
    load now hands over at 3.2 us. pgood comes 14.05 to 14.66 us after en (14.00
-   before). The filter is passive, so a clock that runs before en keeps it
-   settled and a re-enable is not delayed.
+   before), and ready up to 18.07 us after en at ss_cold with duty 0.6. The
+   filter is passive, so a clock that runs before en keeps it settled and a
+   re-enable is not delayed.
+
+Wider bottom-plate switches raised the ripple
+   Doubling Ml4 and Mr4 to 560 um, with their drivers, raised the headroom at
+   ss_cold_low by about 4.7 mV (138.2 to 140.7 mV), but the ripple at 1 mA
+   there rose from 40.20 and 39.28 mV to 40.58 and 39.87 mV at duty 0.4 and
+   0.6. The deepest point is the dip after each handover, which the headroom
+   does not set, so the change was not kept.
+
+Larger duty filter delayed the first clocks
+   With 4 pF on x and two poles of 130 ns for the mean, the phases at
+   ss_cold_low lasted 98.3 to 101.0 ns and the ripple there was 39.47 and
+   38.98 mV at duty 0.4 and 0.6. The filter then took longer to settle from
+   power-up, so in the trim run regulate came at 3.45 us at ss_cold, after the
+   load at 3.2 us, and ready came 18.46 us after en at duty 0.5, against the
+   benches' 19 us. The filter is back at 3 pF and 100 ns.
 
 Planted p-well fault no longer caught
    The planted fault that puts the charge switches' p-well on vss pushed the
@@ -403,9 +423,10 @@ Runs outside CI
 ---------------
 
 Figures of the longer runs that CI does not make, with the command that made
-them. They were run on commit 47e3db7 with the amplifier's schematic, and only
-the duty run again with the extracted amplifier. Misses are recorded as they
-came.
+them. They were run on commit 47e3db7 with the amplifier's schematic, except
+the duty runs, which use the extracted amplifier, and the doubler at the
+crossings after the duty correction. Each of those names its commit. Misses are
+recorded as they came.
 
 Crossings of the ranges
    ``make crossings`` ran each block's shortest bench once at ss_cold_low (ss,
@@ -450,6 +471,34 @@ Duty range with the extracted amplifier
    against 40 mV. The production trim chose code 8 in each run. The miss at
    ss_cold_low grew by about 9 mV over the schematic, as the ripple at duty 0.5 grew
    by 2.4 mV at ss_cold, and stands in ``signoff/pending``.
+
+Doubler at the crossings with the duty correction
+   The doubler bench of ``make crossings`` ran again on commit 4e6000a, whose
+   clock generator corrects the duty. The deficit is at most 7.54 mV
+   (ff_hot_1v7_high, duty 0.4). The headroom at ss_cold_low is 133.47, 135.99
+   and 134.09 mV at duty 0.4, 0.5 and 0.6, now met, 179.8 to 182.0 mV at
+   ff_hot_1v7_high and 686 to 688 mV at ss_cold_1v95. The phases last 94.7 to
+   102.3 ns.
+
+Duty range with the duty correction
+   ``make duty`` ran its ripple bench on commit 899ba79 and its regulation
+   bench on commit c48c2ab, which carry the same circuit, with the extracted
+   amplifier. The production trim chose code 8 in every run.
+
+   * Ripple at 1 mA, duty 0.4 and 0.6: 30.19 and 28.73 mV at tt, 29.46 and
+     29.47 mV at ss_cold, 31.99 and 28.79 mV at ff_hot, and 40.20 and 39.28 mV
+     at ss_cold_low, where duty 0.4 misses 40 mV and stands in
+     ``signoff/pending``. Ready came 17.04 to 18.07 us after en.
+   * Output after trim, at 1.7 and 1.95 V and duty 0.4 and 0.6: 2.99801 to
+     3.00326 V at no load and 2.99638 to 3.00126 V at 1 mA, against 2.91 to
+     3.09 V, lowest at ss_cold_low and highest at ss_cold with 1.95 V. At tt,
+     ss_cold and ff_hot alone the outputs span 2.99991 to 3.00326 V and
+     2.99716 to 3.00126 V. The ripple at no load is 3.06 to 4.81 mV.
+
+   A first run on commit 301f3b8, before the correction, was stopped after the
+   regulation bench at tt and ss_cold. The output after trim there was 3.0008
+   to 3.0031 V at no load and 2.9985 to 3.0012 V at 1 mA, with 3.86 to 5.09 mV
+   of ripple at no load.
 
 Thirty mismatch samples
    ``make mismatch`` ran the regulation and startup benches on 30 fixed-seed

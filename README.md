@@ -169,23 +169,27 @@ and the input current of each pair.
 ### Figures of the runs outside CI
 
 All from simulations of commit 47e3db7, with the amplifier's schematic, except
-the second `make duty` row, which was run on commit c9631cc with the extracted
-amplifier. The design notes (runs outside CI) hold every figure.
+the doubler's crossing rows and the `make duty` rows, which name their commit.
+The doubler bench has no amplifier, and `make duty` simulates the extracted one.
+Commits 899ba79 and c48c2ab carry the same circuit, with the clock generator's
+duty correction. The design notes (runs outside CI) hold every figure.
 
 | run | figure | limit | result |
 |---|---|---|---|
 | `make mismatch`, regulation bench, 30 samples at tt | output at 1 mA after trim: mean, sigma, worst | 2.91 to 3.09 V | 2.99897 V, 3.46 mV, 2.99287 V (sample 11) |
 | `make mismatch`, startup bench, 30 samples at tt | error after pgood: mean, sigma, worst | 2% | 0.696%, 0.117%, 0.870% (sample 11) |
 | `make crossings`, divider | trim step, smallest and largest | 0.4 to 0.6% | 0.447% (ff_hot_1v7_high), 0.585% (ss_cold_1v95) |
-| `make crossings`, doubler | deficit, worst | 20 mV | 13.99 mV (ff_hot_1v7_high, duty 0.6) |
-| `make crossings`, doubler | headroom, worst | 130 mV | 117.85 mV at ss_cold_low, duty 0.6, missed (135.72 mV at duty 0.5) |
+| `make crossings`, doubler, commit 4e6000a | deficit, worst | 20 mV | 7.54 mV (ff_hot_1v7_high, duty 0.4) |
+| `make crossings`, doubler, commit 4e6000a | headroom, worst | 130 mV | 133.47 mV at ss_cold_low, duty 0.4 (135.99 mV at duty 0.5) |
 | `make crossings`, pgood | rising and falling thresholds, edges | 98.2 to 98.8%, 96.7 to 97.3%, 4 | 98.38%, 96.81%, 4 (ss_cold_low) |
 | `make crossings`, stability | phase margin at 1 and 0.1 mA, worst | 45 deg | 68.83 deg, 72.25 deg (ss_cold_low) |
 | `make crossings`, ripple | ripple at 1 mA, worst | 40 mV | 34.36 mV (ss_cold_low) |
 | `make offset-sign`, re-enable at no load and 1.95 V, samples 23 and 4 of 30 at tt | highest output above the settled one in BIAS, in SOFTSTART | no run-up | 0.4 and 0.0 mV; 1.6 mV (0.053%) |
 | `make trim-compare`, quiescent bench, tt, ss_cold, ff_hot and 6 samples at tt | trim code, untrimmed error and input current: held start against full wake-up | same code | code 8 in all 10 pairs of runs; within 0.003 percentage points and 0.04 uA |
-| `make duty`, ripple | ripple at 1 mA, duty 0.4 and 0.6 | 40 mV | 37.36 and 37.71 mV at ss_cold; 44.08 and 44.33 mV at ss_cold_low, missed |
-| `make duty`, ripple, extracted amplifier | ripple at 1 mA, duty 0.4 and 0.6 | 40 mV | 39.54 and 39.39 mV at ss_cold; 53.95 and 52.19 mV at ss_cold_low, missed |
+| `make duty`, ripple, commit 47e3db7 | ripple at 1 mA, duty 0.4 and 0.6 | 40 mV | 37.36 and 37.71 mV at ss_cold; 44.08 and 44.33 mV at ss_cold_low, missed |
+| `make duty`, ripple, commit c9631cc | ripple at 1 mA, duty 0.4 and 0.6 | 40 mV | 39.54 and 39.39 mV at ss_cold; 53.95 and 52.19 mV at ss_cold_low, missed |
+| `make duty`, ripple, commit 899ba79 | ripple at 1 mA, duty 0.4 and 0.6 | 40 mV | 30.19 and 28.73 mV at tt; 29.46 and 29.47 mV at ss_cold; 31.99 and 28.79 mV at ff_hot; 40.20 mV (missed) and 39.28 mV at ss_cold_low |
+| `make duty`, regulation, commit c48c2ab | output after trim at no load and 1 mA, 1.7 and 1.95 V, duty 0.4 and 0.6 | 2.91 to 3.09 V | 2.99801 to 3.00326 V at no load, 2.99638 to 3.00126 V at 1 mA (ss_cold_low lowest), with 3.06 to 4.81 mV of ripple at no load |
 
 ## Plots
 
