@@ -30,3 +30,13 @@ def figure(folder, name, log="run.log"):
         return printed(log.read_text(), name)
     except MeasureError as error:
         raise MeasureError(f"{log}: {error}") from None
+
+
+def run_folder(runs, bench, **params):
+    """The one run folder of a bench under a signoff sim folder, or the one whose name holds each NAME_VALUE."""
+    found = sorted(path.parent for path in (Path(runs) / "spec" / bench).glob("*/run.log"))
+    for name, value in params.items():
+        found = [path for path in found if re.search(rf"(^|_){name}_{re.escape(str(value))}(_|$)", path.name)]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} runs of {bench} under {runs} with {params or 'no parameters'}")
+    return found[0]

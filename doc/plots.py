@@ -5,7 +5,6 @@ folders under --runs (waves.txt written by the deck's wrdata, and figures from r
 """
 
 import argparse
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -29,16 +28,6 @@ SOURCE = "transistors, extracted amplifier"
 DESIGN = ("cir", "rtl", "layout", "benches", "abelift", "signoff", "runs")
 
 
-def one_run(runs, bench, **params):
-    """The single run folder of a bench, or the one whose name holds each NAME_VALUE of params."""
-    found = sorted(path.parent for path in (runs / "spec" / bench).glob("*/run.log"))
-    for name, value in params.items():
-        found = [path for path in found if re.search(rf"(^|_){name}_{re.escape(str(value))}(_|$)", path.name)]
-    if len(found) != 1:
-        raise MeasureError(f"{len(found)} runs of {bench} under {runs} with {params or 'no parameters'}")
-    return found[0]
-
-
 def title(axes, text, commit, source=SOURCE):
     axes.set_title(f"{text}\ntt, {source}, commit {commit}", fontsize=10)
 
@@ -54,7 +43,7 @@ def save(figure, out, name, folders, notes):
 
 # WAKE-UP
 def wakeup(runs, out, commit, notes):
-    folder = one_run(runs, "startup")
+    folder = runlog.run_folder(runs, "startup")
     waves = read_waves(folder / "waves.txt")
     time = waves["time"] * 1e6
     figure, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True, height_ratios=(2, 1))
@@ -89,7 +78,7 @@ def output_window(folder, start, stop):
 
 # RIPPLE AT 1 MA
 def ripple(runs, out, commit, notes):
-    folder = one_run(runs, "ripple")
+    folder = runlog.run_folder(runs, "ripple")
     peak = runlog.figure(folder, "vout_pp_mv")
     figure, axes = output_window(folder, 21e-6, 22e-6)
     title(axes, f"Output at 1 mA, {peak:.1f} mV peak to peak", commit)
@@ -98,7 +87,7 @@ def ripple(runs, out, commit, notes):
 
 # LOAD STEP
 def load_step(runs, out, commit, notes):
-    folder = one_run(runs, "load_step")
+    folder = runlog.run_folder(runs, "load_step")
     undershoot = runlog.figure(folder, "undershoot_mv", log="post.log")
     recovery = runlog.figure(folder, "recovery_us", log="post.log")
     figure, axes = output_window(folder, 21e-6, 27e-6)
@@ -114,7 +103,7 @@ def loop_gain(runs, out, commit, notes):
     folders = []
     for held in (1, 2):
         for load, name in ((0, "0 mA"), (1e-3, "1 mA")):
-            folder = one_run(runs, "stability", phase=held, iload=f"{load:g}")
+            folder = runlog.run_folder(runs, "stability", phase=held, iload=f"{load:g}")
             folders.append(folder)
             waves = read_waves(folder / "loop.txt", scale="frequency")
             frequency = waves["frequency"]
@@ -136,8 +125,8 @@ def loop_gain(runs, out, commit, notes):
 
 # ERROR AND RIPPLE AGAINST LOAD
 def against_load(runs, out, commit, notes, model=None):
-    regulation = one_run(runs, "regulation")
-    loaded = one_run(runs, "ripple")
+    regulation = runlog.run_folder(runs, "regulation")
+    loaded = runlog.run_folder(runs, "ripple")
     error = [100 * (runlog.figure(regulation, name) - TARGET) / TARGET for name in ("vout_noload", "vout_fullload")]
     ripple_mv = [runlog.figure(regulation, "vout_pp_noload_mv"), runlog.figure(loaded, "vout_pp_mv")]
     folders = [regulation, loaded]
@@ -145,7 +134,7 @@ def against_load(runs, out, commit, notes, model=None):
     top.plot([0, 1000], error, "o", color="C0", label=SOURCE)
     bottom.plot([0, 1000], ripple_mv, "o", color="C0", label=SOURCE)
     if model is not None:
-        folder = one_run(model, "model")
+        folder = runlog.run_folder(model, "model")
         folders.append(folder)
         top.plot(LOADS_UA, [runlog.figure(folder, f"error_pct_{load}ua") for load in LOADS_UA], "s-",
                  color="C1", label="model")
@@ -178,6 +167,7 @@ def main(argv=None):
     if git("status", "--porcelain", "--untracked-files=no", "--", *DESIGN):
         commit += " with changes"
     notes = []
+    args.out.mkdir(parents=True, exist_ok=True)
     try:
         wakeup(args.runs, args.out, commit, notes)
         ripple(args.runs, args.out, commit, notes)

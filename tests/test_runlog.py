@@ -52,3 +52,16 @@ def test_missing_run_log_fails(tmp_path):
         runlog.figure(tmp_path, "vout_pp_mv", log="post.log")
     (tmp_path / "post.log").write_text("undershoot_mv = 173\n")
     assert runlog.figure(tmp_path, "undershoot_mv", log="post.log") == pytest.approx(173)
+
+
+def test_run_folder_is_picked_by_its_parameters(tmp_path):
+    for name in ("tt_iload_0_phase_1", "tt_iload_0.001_phase_1", "tt_iload_0.0001_phase_1", "tt_iload_0_phase_2"):
+        (tmp_path / "spec/stability" / name).mkdir(parents=True)
+        (tmp_path / "spec/stability" / name / "run.log").write_text("phase_margin = 60\n")
+    assert runlog.run_folder(tmp_path, "stability", phase=1, iload="0").name == "tt_iload_0_phase_1"
+    assert runlog.run_folder(tmp_path, "stability", iload="0.001").name == "tt_iload_0.001_phase_1"
+    assert runlog.run_folder(tmp_path, "stability", iload="0", phase=2).name == "tt_iload_0_phase_2"
+    with pytest.raises(MeasureError):
+        runlog.run_folder(tmp_path, "stability", phase=1)
+    with pytest.raises(MeasureError):
+        runlog.run_folder(tmp_path, "ripple")
