@@ -9,7 +9,8 @@ Regulation is pseudo-continuous, so no pass transistor follows the pump. In
 each half of a cross-coupled doubler the switch that discharges the flying
 capacitor into the output is, for its half period, the output device of a
 three-stage switchable amplifier. The two halves take turns every half period,
-so the loop stays closed. The amplifier is stabilised by time-multiplexed
+so the loop stays closed. The clock generator restores equal half periods from
+a clock of 40 to 60% duty. The amplifier is stabilised by time-multiplexed
 enhanced active-feedback frequency compensation (AFFC) and has no Miller
 capacitor. The technique follows H. Lee and P. K. T. Mok, "An SC Voltage
 Doubler with Pseudo-Continuous Output Regulation Using a Three-Stage Switchable
@@ -159,7 +160,7 @@ reports.
 | `tests/` | unit tests of the measurements, and the planted faults in `faults/` |
 | `abelift/` | Python measurements that the benches' post scripts use, the model of output error and ripple with its bench, the flow's report reader and the gate-level netlist writer |
 | `signoff/` | sign-off configurations (the converter, and the amplifier alone), the locked limits and the list of open items |
-| `doc/` | design review, design notes, the amplifier layout and its picture with the script that draws it |
+| `doc/` | design review, design notes, the amplifier layout and its picture with the script that draws it, and the datasheet's plots with `plots.py` |
 
 ## Commands
 
@@ -211,8 +212,9 @@ trimmed output at 1 mA (regulation bench) and the error after power-good
 (startup bench) on 30 fixed-seed samples at tt, and prints their worst, mean
 and mean plus or minus 3 sigma through the rows of `runs/mismatch.toml`. It
 takes about 60 whole-circuit runs. `make duty` runs the whole-circuit ripple
-with the clock's high time at 40 and 60% of the period at ss_cold and at the
-crossing ss_cold_low. `make trim-compare` runs the quiescent bench with the
+at 1 mA and the trimmed output at no load and 1 mA (regulation bench, at 1.7 and
+1.95 V) with the clock's high time at 40 and 60% of the period, at tt, ss_cold,
+ff_hot and the crossing ss_cold_low, which is 24 whole-circuit runs. `make trim-compare` runs the quiescent bench with the
 production trim from its held start and from a full wake-up (a copy of the
 project with `runs/full_wakeup_trim.patch` applied), at tt, ss_cold, ff_hot and
 on 6 fixed-seed samples at tt, and prints the trim code, the untrimmed error
@@ -221,24 +223,41 @@ and the input current of each pair.
 ### Figures of the runs outside CI
 
 All from simulations of commit 47e3db7, with the amplifier's schematic, except
-the second `make duty` row, which was run on commit c9631cc with the extracted
-amplifier, and the `make model-fault` row. The design notes (runs outside CI) hold every figure.
+the doubler's crossing rows, the `make duty` rows and the `make model-fault` row,
+which name their commit. The doubler bench has no amplifier, and `make duty` and
+`make model-fault` simulate the extracted one. Commits 899ba79 and c48c2ab carry
+the same circuit, with the clock generator's duty correction. The design notes
+(runs outside CI) hold every figure.
 
 | run | figure | limit | result |
 |---|---|---|---|
 | `make mismatch`, regulation bench, 30 samples at tt | output at 1 mA after trim: mean, sigma, worst | 2.91 to 3.09 V | 2.99897 V, 3.46 mV, 2.99287 V (sample 11) |
 | `make mismatch`, startup bench, 30 samples at tt | error after pgood: mean, sigma, worst | 2% | 0.696%, 0.117%, 0.870% (sample 11) |
 | `make crossings`, divider | trim step, smallest and largest | 0.4 to 0.6% | 0.447% (ff_hot_1v7_high), 0.585% (ss_cold_1v95) |
-| `make crossings`, doubler | deficit, worst | 20 mV | 13.99 mV (ff_hot_1v7_high, duty 0.6) |
-| `make crossings`, doubler | headroom, worst | 130 mV | 117.85 mV at ss_cold_low, duty 0.6, missed (135.72 mV at duty 0.5) |
+| `make crossings`, doubler, commit 4e6000a | deficit, worst | 20 mV | 7.54 mV (ff_hot_1v7_high, duty 0.4) |
+| `make crossings`, doubler, commit 4e6000a | headroom, worst | 130 mV | 133.47 mV at ss_cold_low, duty 0.4 (135.99 mV at duty 0.5) |
 | `make crossings`, pgood | rising and falling thresholds, edges | 98.2 to 98.8%, 96.7 to 97.3%, 4 | 98.38%, 96.81%, 4 (ss_cold_low) |
 | `make crossings`, stability | phase margin at 1 and 0.1 mA, worst | 45 deg | 68.83 deg, 72.25 deg (ss_cold_low) |
 | `make crossings`, ripple | ripple at 1 mA, worst | 40 mV | 34.36 mV (ss_cold_low) |
 | `make offset-sign`, re-enable at no load and 1.95 V, samples 23 and 4 of 30 at tt | highest output above the settled one in BIAS, in SOFTSTART | no run-up | 0.4 and 0.0 mV; 1.6 mV (0.053%) |
 | `make trim-compare`, quiescent bench, tt, ss_cold, ff_hot and 6 samples at tt | trim code, untrimmed error and input current: held start against full wake-up | same code | code 8 in all 10 pairs of runs; within 0.003 percentage points and 0.04 uA |
-| `make duty`, ripple | ripple at 1 mA, duty 0.4 and 0.6 | 40 mV | 37.36 and 37.71 mV at ss_cold; 44.08 and 44.33 mV at ss_cold_low, missed |
-| `make duty`, ripple, extracted amplifier | ripple at 1 mA, duty 0.4 and 0.6 | 40 mV | 39.54 and 39.39 mV at ss_cold; 53.95 and 52.19 mV at ss_cold_low, missed |
+| `make duty`, ripple, commit 47e3db7 | ripple at 1 mA, duty 0.4 and 0.6 | 40 mV | 37.36 and 37.71 mV at ss_cold; 44.08 and 44.33 mV at ss_cold_low, missed |
+| `make duty`, ripple, commit c9631cc | ripple at 1 mA, duty 0.4 and 0.6 | 40 mV | 39.54 and 39.39 mV at ss_cold; 53.95 and 52.19 mV at ss_cold_low, missed |
+| `make duty`, ripple, commit 899ba79 | ripple at 1 mA, duty 0.4 and 0.6 | 40 mV | 30.19 and 28.73 mV at tt; 29.46 and 29.47 mV at ss_cold; 31.99 and 28.79 mV at ff_hot; 40.20 mV (missed) and 39.28 mV at ss_cold_low |
+| `make duty`, regulation, commit c48c2ab | output after trim at no load and 1 mA, 1.7 and 1.95 V, duty 0.4 and 0.6 | 2.91 to 3.09 V | 2.99801 to 3.00326 V at no load, 2.99638 to 3.00126 V at 1 mA (ss_cold_low lowest), with 3.06 to 4.81 mV of ripple at no load |
 | `make model-fault`, model bench at tt, extracted amplifier (commit c18250a) | model's trim steps and code, error at 0 and 1 mA: without and with the trim-segment fault | steps 0.4 to 0.6% | 0.452 to 0.577%, code 8, +0.073 and +0.016%; -0.031 to 1.104%, code 9, +0.054 and -0.003% |
+
+## Plots
+
+The datasheet's plots are drawn by `doc/plots.py` from runs at tt that `make plots`
+starts (wake-up, ripple at 1 mA, load step, loop gain in each held phase, and
+output error and ripple at 0 and 1 mA). The PNGs in `doc/` are generated and are
+committed with the script, and each names the commit it was made from. `make
+plots-model` adds the model's output error and ripple against load, and fails
+while the model bench is missing.
+
+    make plots
+    make plots-model
 
 ## Sign-off
 
