@@ -79,8 +79,14 @@ Planted p-well fault no longer caught
    deficit past 20 mV only in the 80 ns charge phase of a 40 or 60% clock. With
    equal phases the doubler bench gives 4.7 to 19.3 mV with the fault (worst at
    ss_cold, duty 0.6), against 1.5 to 3.7 mV without it, and at least 169 mV of
-   headroom, so neither doubler row fails at tt, ss_cold or ff_hot. The fault
-   stands in ``signoff/pending`` until it is aimed at a row that it breaks.
+   headroom, so neither doubler row fails at tt, ss_cold or ff_hot, and the
+   slip is within the specification at those corners. The planted circuit fault
+   that is not the model's is now in the power-good comparator
+   (``pgood_tap_swap``, the tap-select gates swapped), which the pgood block
+   bench catches at every corner: 97.14 to 97.20% rising against 98.2 to
+   98.8%, with 130 to 164 edges against 4 (``signoff sim`` on a patched copy).
+   Its three runs cost about 26 s of CPU, against about ten minutes for the p-well
+   fault on the doubler bench.
 
 Amplifier
 ---------
