@@ -165,6 +165,12 @@ print reference_error_mv
 """
 
 
+def duty_filter_start(instance, vdd):
+    """.ic line that starts the clock generator's duty filter at its level under a 50% clock, a
+    quarter of vdd, so the block runs' first clocks are not held back while it charges."""
+    return ".ic " + " ".join(f"v({instance}.{node})={vdd / 4:.6g}" for node in ("x", "m1", "m"))
+
+
 def power_deck(header, netlist, vdd, load):
     """Clock generator and doubler with the output switches driven hard, as the doubler bench."""
     deck = (ROOT / "benches/doubler.sp").read_text()
@@ -175,6 +181,8 @@ def power_deck(header, netlist, vdd, load):
 .param iload={load}
 .param duty=0.5
 {circuit}
+{duty_filter_start("xclockgen", vdd)}
+
 .control
 set num_threads=1
 tran 0.1n 2.05u 0 0.2n
@@ -196,10 +204,14 @@ meas tran ble find v(bl) at=tendl
 let deficit_mv = 1e3*(2*vhalf - tle + ble)
 
 * SWITCH RESISTANCES IN THE MIDDLE OF THE LAST LEFT DISCHARGE
+* The phases lag clk, so the window is taken from the discharge's own end, where Ml4 lets go.
 let bottomv = v(vin) - v(bl)
 let acrossv = v(tl) - v(vout)
-meas tran bottom avg bottomv from=1.92u to=1.98u
-meas tran across avg acrossv from=1.92u to=1.98u
+meas tran tdisl when v(pl)=vhalf rise=last
+let middlefrom = tdisl - 80n
+let middleto = tdisl - 20n
+meas tran bottom avg bottomv from=$&middlefrom to=$&middleto
+meas tran across avg acrossv from=$&middlefrom to=$&middleto
 let bottom_ohm = bottom/{load}
 let output_ohm = across/{load}
 print gap_ns deficit_mv bottom_ohm output_ohm
@@ -322,6 +334,7 @@ cwnb nb 0 50f
 * amplifier then lacked the headroom to turn the switch off again.
 .ic v(vout)=3.0 v(vh)={vh:.6g} v(tr)={vh:.6g} v(br)={vdd} v(tl)={vdd} v(bl)=0
 .ic {inner} v(gr)={vh - drive:.6g} v(gl)={vh:.6g}
+{duty_filter_start("xclock", vdd)}
 
 .control
 set num_threads=1
@@ -357,19 +370,21 @@ def settle_times(waves, plateaus=PLATEAUS, period=model.PERIOD):
         average = mean(time, current, end - period, end)
         if average <= 0:
             raise MeasureError(f"no switch current in the window ending at {end:g} s")
-        # edges a quarter period early, so that each handover ends inside the run
-        start, stop = end - 1.25 * period, end - 0.25 * period
+        # the last edge a quarter period before the plateau ends, so that its handover ends inside
+        # the plateau; edges may sit on the period grid, so no window edge is allowed to lose one
+        stop = end - 0.25 * period
         settles, lates = [], []
         for incoming, outgoing in (("v(sell)", "v(selr)"), ("v(selr)", "v(sell)")):
-            edges = [moment for moment in crossings(time, waves[incoming], level, +1) if start <= moment < stop]
-            if len(edges) != 1:
-                raise MeasureError(f"{len(edges)} rising edges of {incoming} in the window ending at {end:g} s")
+            edges = [moment for moment in crossings(time, waves[incoming], level, +1) if moment < stop]
+            if not edges or edges[-1] < stop - 1.5 * period:
+                raise MeasureError(f"no rising edge of {incoming} in the 1.5 periods before {stop:g} s")
+            edge = edges[-1]
             falls = [moment for moment in crossings(time, waves[outgoing], level, -1)
-                     if edges[0] - period / 2 < moment <= edges[0] + period / 20]
+                     if edge - period / 2 < moment <= edge + period / 20]
             if not falls:
-                raise MeasureError(f"{outgoing} does not fall by its handover at {edges[0]:g} s")
-            settles.append(shortfall(time, current, average, edges[0], edges[0] + period / 2))
-            lates.append(late_shortfall(time, current, average, edges[0] - period / 2, falls[-1]))
+                raise MeasureError(f"{outgoing} does not fall by its handover at {edge:g} s")
+            settles.append(shortfall(time, current, average, edge, edge + period / 2))
+            lates.append(late_shortfall(time, current, average, edge - period / 2, falls[-1]))
         found[load] = (sum(settles) / 2, sum(lates) / 2)
     return found
 

@@ -513,8 +513,23 @@ Droop taken from the switch's conductance
    which the switch current falls below its mean late in the phase, until the outgoing select
    falls, taken from the same settling run. With the handover term it gives 28.05, 28.39 and
    27.87 mV at tt, ss_cold and ff_hot against 28.74, 29.37 and 28.85 mV of its own transistor
-   runs, 2.39, 3.32 and 3.38% low, with 13.8 CPU minutes for the three corners. The conductance
-   runs were dropped from the held-phase deck.
+   runs, 2.39, 3.32 and 3.38% low, with 13.8 CPU minutes for the three corners (commit
+   1cbfb63, before the clock generator's duty correction). The conductance runs were dropped
+   from the held-phase deck.
+
+Block runs after the duty correction
+   The clock generator's duty correction makes the phases lag clk by about 50 ns and holds the
+   first clocks back while its filter charges. The power run's fixed window for the switch
+   resistances then fell across a handover (1111 ohm for the bottom switch and a negative
+   output switch at tt), which put the held loop's top plate at 2.39 V at 1 mA and its operating
+   point on the gate's rail, with a loop error of -256 mV. The window is now taken back from the
+   end of the last left discharge. The settling run's first plateau had not settled either, and
+   its select edges then sat on the period grid, where a window that looked for exactly one edge
+   in a period lost it at either end (none at 1.15 or 1.35 us at ff_hot). Both runs now start the
+   duty filter at its running level, a quarter of vdd, and the measurement takes the last edge
+   before a quarter period from the plateau's end. The model then gives 26.89, 28.99 and 27.73 mV
+   at tt, ss_cold and ff_hot against 29.04, 29.30 and 30.11 mV of its own transistor runs, 7.40,
+   1.06 and 7.91% low.
 
 Settling run latched at ss_cold
    The settling run (clock generator, doubler, amplifier and divider with the loop closed) first

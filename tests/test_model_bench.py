@@ -188,6 +188,13 @@ def test_late_shortfall_of_a_current_always_below_its_mean_fails():
         model_bench.late_shortfall(time, np.zeros_like(time), 1e-3, 0, 100e-9)
 
 
+@pytest.mark.parametrize("shift", [0.0, 50e-9, 150e-9 - 1e-12])
+def test_settling_finds_edges_wherever_they_sit_on_the_period_grid(shift):
+    waves = handovers(4e-9, 4e-9)
+    found = model_bench.settle_times(waves, plateaus=((1e-3, 1.0e-6 - shift),))
+    assert found[1e-3][0] == pytest.approx(4e-9 * (1 - 8e-9 / 200e-9), rel=0.02)
+
+
 def test_settling_without_an_edge_fails():
     waves = handovers(2e-9, 2e-9)
     waves["v(selr)"] = np.zeros_like(waves["time"])
