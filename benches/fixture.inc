@@ -28,6 +28,15 @@ rtrim3 t3s trim3 1k
 .include ../cir/abelift.sp
 xdut vin 0 vout vref clk en trim0 trim1 trim2 trim3 pgood ready abelift
 
+* CLOCK RUNNING BEFORE THE BENCH
+* The system's clock runs long before en, so the clock generator's duty filter starts at its level
+* under the bench's clock, half the clock's mean. A deck that sets clock_settled = 0 starts it from
+* 0 V instead, as for a clock that starts with en.
+.param clock_settled=1
+.param clock_mean={vsup*(vsel*duty+(1-vsel)*0.5)/2}
+.ic v(xdut.xclock.x)={clock_settled*clock_mean} v(xdut.xclock.m1)={clock_settled*clock_mean}
++ v(xdut.xclock.m)={clock_settled*clock_mean}
+
 * LOADS OF THE LOGIC OUTPUTS AND THE TRIM RUN
 * Current loads behave as an electronic load: the set current above 2.5 V, falling
 * to zero with the output below that, so that a load present from power-up does not

@@ -10,6 +10,10 @@ rload vout 0 {vsel > 0.5 ? 3k : 1g}
 
 .include trim.inc
 
+* The clock starts 0.2 us before en, so the duty filter starts from 0 V and the first clocks come
+* late: the longest wake-up.
+.param clock_settled=0
+
 * pgood_us, vout_error_pct and pg_raw_rises are taken from waves.txt by the post script
 .control
 tran 1n 24u 0 2n

@@ -1,17 +1,17 @@
 * PRODUCTION TRIM
 * One code is chosen at 27 C, 1.8 V and 1 mA from a run at code 8, and is then held. The run starts
-* from the held state that the fixture sets up with vsel = 0, so the loop has settled by 10 us.
+* from the held state that the fixture sets up with vsel = 0, so the loop has settled by 8 us.
 * reset keeps the mismatch draw and restores the corner's temperature for the bench's own run,
 * which starts from power-down.
 .control
 set num_threads=1
 save v(vout) v(vin) v(ready) v(pgood) v(en) i(vvin) v(xdut.pg_raw) v(xdut.fb) v(xdut.ssref) v(xdut.regulate)
 option temp=27
-tran 1n 11u 0 2n
+tran 1n 9u 0 2n
 meas tran tregulate when v(xdut.regulate)=0.9 rise=1
-meas tran vtrim avg v(vout) from=10u to=11u
-meas tran vearly avg v(vout) from=10u to=10.4u
-meas tran vlate avg v(vout) from=10.6u to=11u
+meas tran vtrim avg v(vout) from=8u to=9u
+meas tran vearly avg v(vout) from=8u to=8.4u
+meas tran vlate avg v(vout) from=8.6u to=9u
 if tregulate > tload
   echo "Error: regulate came after the trim load"
 end
