@@ -94,7 +94,8 @@ Whether a row is met today is shown by ``signoff run`` and by
      - Droop budgeted from the switch's Vsd, gap 5 ns, half-to-half step
        4 mV, and the fast path corrects within the phase.
      - ``benches/ripple.sp`` at every corner (row ``ripple``) and on 6
-       fixed-seed mismatch samples at tt (row ``ripple_mismatch``). The
+       fixed-seed mismatch samples at tt (row ``ripple_mismatch``, taken in the
+       regulation bench's 1 mA window of those samples). The
        ss/low-capacitance crossing is run outside CI by ``make crossings``.
    * - DR-8
      - With the clock stopped in READY the output falls, but pgood waits for
@@ -168,9 +169,10 @@ Whether a row is met today is shown by ``signoff run`` and by
        pulses over 200 ns act at every corner. The re-enable cases move to 0.3
        and 1 us.
      - ``benches/block/deglitch.sp`` (rows ``deglitch_ignored``,
-       ``deglitch_acts`` and ``deglitch_no_runt``) and ``benches/deglitch.sp``,
-       a 40 ns low pulse in READY at 1 mA (rows ``glitch_output``,
-       ``glitch_pgood`` and ``glitch_ready``), at every corner.
+       ``deglitch_acts`` and ``deglitch_no_runt``) and a 40 ns low pulse in
+       READY at 1 mA after the ripple window of ``benches/ripple.sp`` (rows
+       ``glitch_output``, ``glitch_pgood`` and ``glitch_ready``), at every
+       corner.
    * - DR2-1
      - The model's droop, gap and step terms give about half the transistor
        ripple at ff_hot and tt, because the incoming gate's settling after each
@@ -209,8 +211,9 @@ Whether a row is met today is shown by ``signoff run`` and by
        would pass the 30 minutes that it aims at.
      - serious
      - The production trim starts from a held state (output held at 3.0 V,
-       soft-start node at vref) and reads the output from 10 to 11 us. Faults
-       run on short benches.
+       soft-start node at vref) and reads the output from 8 to 9 us. Faults
+       run on short benches, and cases that need the converter in READY at
+       1 mA follow the window of a deck that already runs.
      - ``benches/trim.inc`` fails the run when regulate comes after the trim
        load or the output still moves in its window. ``make trim-compare``
        runs the quiescent bench with the held start and with a full wake-up
@@ -275,7 +278,8 @@ Whether a row is met today is shown by ``signoff run`` and by
        mismatch stepped the two halves' levels apart.
      - serious
      - One diode load (xmld) serves whichever second stage is selected.
-     - Row ``ripple_mismatch`` (6 fixed-seed samples at tt, 40 mV).
+     - Row ``ripple_mismatch`` (6 fixed-seed samples at tt, 40 mV), in the
+       regulation bench's 1 mA window.
    * - CM-5
      - The amplifier's offset was run at tt only.
      - minor

@@ -402,6 +402,33 @@ Soft-start node in power-down
    The node holds whatever level the operating point finds, and 1.2 V is the level it
    keeps after READY, so the new figure is the more typical one.
 
+CI over its CPU budget
+   With the model, the flow and the duty correction, the clean-clone CI run of
+   commit 9f2125b took 238 CPU minutes of user time against 200 (31 min 40 s
+   on 8 cores), and at ss_cold the overdrive and load-release decks stopped,
+   because ready came later than 1 us before their events. From the file times
+   of its run folders, the 52 whole-circuit runs took 4.0 to 5.6 CPU minutes
+   each, and the trim run is 11 us of each. The duty filter started from 0 V
+   in every run, so the first clocks came up to 0.65 us late. Four changes,
+   with no case dropped:
+
+   * The fixture starts the duty filter at its level under the bench's clock,
+     as a system clock that runs before en leaves it. The startup bench alone
+     starts it from 0 V, which gives the longest wake-up.
+   * The trim run reads the output from 8 to 9 us. At ss_cold, the slowest,
+     the mean over 0.4 us was within 0.03 mV of the 10 to 11 us mean from
+     7.5 us on, and within 0.12 mV from 7 us (a probe deck with the trim
+     run's waveform at tt, ss_cold and ff_hot).
+   * The 40 ns en pulse in READY at 1 mA follows the ripple window in the
+     ripple deck, in place of a deck of its own at each corner.
+   * The ripple on the 6 mismatch samples is taken in the regulation deck's
+     1 mA window (25 to 26 us) of the same samples, in place of 6 runs of the
+     ripple deck.
+
+   ``signoff sim`` at ss_cold then gave 2.619 V and 1.58 us for the overdrive
+   (unchanged), 153.6 and 180.7 mV for the release and its return, 14.66 us
+   to pgood, and a glitch deviation of 0.64 to 0.67% over the three corners.
+
 Amplifier layout
 ----------------
 
@@ -641,7 +668,7 @@ Thirty mismatch samples
 Production trim from a held start against a full wake-up
    The production trim run starts with the output held at 3.0 V and the
    soft-start node at vref, applies the 1 mA load after regulate and reads the
-   output from 10 to 11 us. ``make trim-compare`` compares it with a full
+   output from 10 to 11 us (8 to 9 us since the CI-time repair below). ``make trim-compare`` compares it with a full
    wake-up: in a copy of the project, ``runs/full_wakeup_trim.patch`` removes
    the two holds from the fixture, applies the 1 mA load from the start and
    moves the trim window to 40 to 41 us. The quiescent bench runs with each at
