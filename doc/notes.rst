@@ -668,7 +668,7 @@ Thirty mismatch samples
 Production trim from a held start against a full wake-up
    The production trim run starts with the output held at 3.0 V and the
    soft-start node at vref, applies the 1 mA load after regulate and reads the
-   output from 10 to 11 us (8 to 9 us since the CI-time repair below). ``make trim-compare`` compares it with a full
+   output from 10 to 11 us (8 to 9 us since the repair in "CI over its CPU budget"). ``make trim-compare`` compares it with a full
    wake-up: in a copy of the project, ``runs/full_wakeup_trim.patch`` removes
    the two holds from the fixture, applies the 1 mA load from the start and
    moves the trim window to 40 to 41 us. The quiescent bench runs with each at
