@@ -65,7 +65,7 @@ sequencer-bench:
 sequencer-flow:
 	bash flow/run.sh
 
-# re-enable at 1.95 V with the amplifier offset at each sign, outside CI (about 10 CPU minutes)
+# re-enable at 1.95 V with the amplifier offset at each sign, outside CI (about 15 CPU minutes)
 offset-sign: all
 	python3 -m abelift.offset_sign
 

@@ -26,7 +26,7 @@ AMPLIFIER = Path("cir/amplifier.sp")
 DEVICE = re.compile(r"^(xm\w+)\s+(?:\S+\s+){4}(sky130_fd_pr__[np]fet_g5v0d10v5)\b", re.M)
 PRINTED = re.compile(r"^\s*(@m\.\S+\[delvto\])\s*=\s*(\S+)", re.M)
 SAMPLE = re.compile(r"^tt sample (\d+)$")
-EN_FALLS = 20e-6
+EN_FALLS = 40e-6  # the re-enable deck's second power-down, en low for 1 us
 
 
 class SampleError(RuntimeError):
@@ -122,7 +122,7 @@ def one(pattern):
 # RE-ENABLE
 def reenable_figures(folder):
     waves = post.read_waves(folder / "waves.txt")
-    figures = post.reenable(waves, Namespace(off=EN_FALLS))
+    figures = post.reenable(waves, Namespace(off=[EN_FALLS]))
     figures["settled_v"] = mean(waves["time"], waves["v(vout)"], EN_FALLS - 1e-6, EN_FALLS)
     figures["loop_error_mv"] = runlog.figure(folder, "loop_error_mv")
     return figures
@@ -166,7 +166,7 @@ def main(argv=None):
                 raise SampleError(f"sample {sample}: no shift printed for {missing}") from None
 
         # NOMINAL RE-ENABLE, THEN THE SAME DECK WITH EACH SAMPLE'S SHIFTS
-        signoff("reenable", "--corner", "tt", "--at", "vdd=1.95", "--at", "offtime=1e-6", "--out", str(out / "reenable"))
+        signoff("reenable", "--corner", "tt", "--at", "vdd=1.95", "--out", str(out / "reenable"))
         nominal = one(f"{out}/reenable/spec/reenable/tt_*")
         runs = []
         for sample in chosen:

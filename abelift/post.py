@@ -62,37 +62,61 @@ def startup(waves, args):
 
 
 def load_step(waves, args):
+    """The 0.1 to 1 mA step up to --stop, then, with --release, the release to no load and the return."""
     time, vout = waves["time"], vector(waves, "v(vout)")
-    final_start = time[-1] - args.final
-    return {
+    stop = time[-1] if args.stop is None else args.stop
+    if stop <= args.step:
+        raise MeasureError("the step's window ends before the step")
+    figures = {
         "undershoot_mv": undershoot(time, vout, args.step, 1e-6, 3e-6) * 1e3,
-        "recovery_us": settling_time(time, vout, args.step, 1.0, final_start, time[-1]) * 1e6,
+        "recovery_us": settling_time(time, vout, args.step, 1.0, stop - args.final, stop) * 1e6,
     }
+    if args.release is not None:
+        if args.release < stop:
+            raise MeasureError("the load is released before the step's window ends")
+        figures |= release_figures(time, vout, args.release, args.back)
+    return figures
 
 
-def reenable(waves, args):
-    time, vout = waves["time"], vector(waves, "v(vout)")
-    enable, pgood = vector(waves, "v(en)"), vector(waves, "v(pgood)")
-    bias, ramp = vector(waves, "v(xdut.bias_en)"), vector(waves, "v(xdut.ss_run)")
-    level = logic_level(waves)
-    settled = mean(time, vout, args.off - 1e-6, args.off)
-    back = first_crossing(time, enable, level, +1, after=args.off)
+def reenable_event(time, vout, enable, pgood, bias, ramp, level, off, stop):
+    """Figures of one power-down from en falling at off until stop, against the output settled before."""
+    settled = mean(time, vout, off - 1e-6, off)
+    back = first_crossing(time, enable, level, +1, after=off)
     good = first_crossing(time, pgood, level, +1, after=back)
+    if good >= stop:
+        raise MeasureError(f"pgood does not return between {off:g} and {stop:g} s")
 
     # BIAS runs from bias_en to ss_run, SOFTSTART while ss_run is high
     biased = first_crossing(time, bias, level, +1, after=back)
     ramped = first_crossing(time, ramp, level, +1, after=biased)
     bypassed = first_crossing(time, ramp, level, -1, after=ramped)
 
-    def rise_pct(start, stop):
-        return 100 * (highest(time, vout, start, stop) - settled) / settled
+    def rise_pct(start, end):
+        return 100 * (highest(time, vout, start, end) - settled) / settled
 
     return {
-        "peak_pct": rise_pct(args.off, time[-1]),
-        "error_pct": worst_error(time, vout, settled, good, time[-1]),
+        "peak_pct": rise_pct(off, stop),
+        "error_pct": worst_error(time, vout, settled, good, stop),
         "bias_peak_pct": rise_pct(biased, ramped),
         "softstart_peak_pct": rise_pct(ramped, bypassed),
+        "off_ns": (back - first_crossing(time, enable, level, -1, after=off - 1e-6)) * 1e9,
     }
+
+
+def reenable(waves, args):
+    """Each power-down ends where the next one starts; the plain names are the worst over them."""
+    time, vout = waves["time"], vector(waves, "v(vout)")
+    signals = [vector(waves, name) for name in ("v(en)", "v(pgood)", "v(xdut.bias_en)", "v(xdut.ss_run)")]
+    level = logic_level(waves)
+    offs = sorted(args.off or [20e-6])
+    stops = offs[1:] + [time[-1]]
+    events = [reenable_event(time, vout, *signals, level, off, stop) for off, stop in zip(offs, stops)]
+    figures = {name: max(event[name] for event in events)
+               for name in ("peak_pct", "error_pct", "bias_peak_pct", "softstart_peak_pct")}
+    if len(events) > 1:
+        for number, event in enumerate(events, 1):
+            figures |= {f"{name}_{number}": value for name, value in event.items()}
+    return figures
 
 
 def overdrive(waves, args):
@@ -104,14 +128,14 @@ def overdrive(waves, args):
     }
 
 
-def load_release(waves, args):
-    time, vout = waves["time"], vector(waves, "v(vout)")
-    if args.back <= args.step:
+def release_figures(time, vout, release, back):
+    """Overshoot after the 1 mA release and undershoot after the return, against the level before each."""
+    if back <= release:
         raise MeasureError("the load returns before it is released")
     # an overshoot is the undershoot of the inverted output
     return {
-        "overshoot_mv": undershoot(time, -vout, args.step, 1e-6, args.back - args.step) * 1e3,
-        "undershoot_mv": undershoot(time, vout, args.back, 1e-6, time[-1] - args.back) * 1e3,
+        "release_overshoot_mv": undershoot(time, -vout, release, 1e-6, back - release) * 1e3,
+        "return_undershoot_mv": undershoot(time, vout, back, 1e-6, time[-1] - back) * 1e3,
     }
 
 
@@ -133,7 +157,7 @@ def deglitch(waves, args):
 
 
 BENCHES = {"startup": startup, "load_step": load_step, "reenable": reenable, "overdrive": overdrive,
-           "load_release": load_release, "deglitch": deglitch}
+           "deglitch": deglitch}
 
 
 def main(argv=None):
@@ -141,9 +165,12 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--waves", help="wrdata file (default: waves.txt in SIGNOFF_DIR)")
     parser.add_argument("--step", type=float, default=21e-6, help="load step or release start, s")
+    parser.add_argument("--stop", type=float, help="end of the load step's window (default: the run's end), s")
+    parser.add_argument("--release", type=float, help="start of the 1 mA release after the load step, s")
     parser.add_argument("--back", type=float, default=23e-6, help="start of the load's return, s")
     parser.add_argument("--final", type=float, default=1e-6, help="length of the final window, s")
-    parser.add_argument("--off", type=float, default=20e-6, help="time en falls, s")
+    parser.add_argument("--off", type=float, action="append",
+                        help="time en falls, s, once for each power-down (default: 20 us)")
     parser.add_argument("--before", type=float, default=1e-6, help="window for the level before an en pulse, s")
     args = parser.parse_args(argv)
     path = args.waves or Path(os.environ.get("SIGNOFF_DIR", "."), "waves.txt")

@@ -4,10 +4,12 @@ abelift re-enable after a short power-down at no load
 .include fixture.inc
 
 * EN
-* high from 0.2 us, low at 20 us for offtime, then high again. Off-times of 50 to 200 ns fall
-* inside the en filter's band, where either outcome is allowed, so the rows take 0.3 and 1 us.
-.param offtime=1u
-ven ens 0 pwl(0 0 0.2u 0 0.201u {vsup} 20u {vsup} 20.001u 0 {20u+offtime} 0 {20.001u+offtime} {vsup})
+* High from 0.2 us, low at 20 us for 0.3 us, high again, and low at 40 us for 1 us, once the
+* first re-enable has reached ready (about 17 us after en returns) and the output has settled.
+* Off-times of 50 to 200 ns fall inside the en filter's band, where either outcome is allowed,
+* so the rows take 0.3 and 1 us. Each power-down is judged until the next one starts.
+ven ens 0 pwl(0 0 0.2u 0 0.201u {vsup} 20u {vsup} 20.001u 0 20.3u 0 20.301u {vsup}
++ 40u {vsup} 40.001u 0 41u 0 41.001u {vsup})
 ren ens en 1k
 
 * peak_pct, error_pct and the highest output in BIAS and in SOFTSTART are taken from waves.txt
@@ -19,17 +21,27 @@ set num_threads=1
 alterparam vsel = 1
 reset
 save v(vout) v(vin) v(ready) v(pgood) v(en) v(xdut.fb) v(xdut.ssref) v(xdut.bias_en) v(xdut.ss_run)
-tran 1n 39u 0 2n
+tran 1n 60u 0 2n
 meas tran tback when v(en)=0.8 rise=2
 meas tran tpg when v(pgood)=0.8 rise=2
 meas tran tready when v(ready)=0.8 rise=2
+meas tran tback2 when v(en)=0.8 rise=3
+meas tran tpg2 when v(pgood)=0.8 rise=3
+meas tran tready2 when v(ready)=0.8 rise=3
 meas tran fbsettled avg v(xdut.fb) from=19u to=20u
 meas tran refsettled avg v(xdut.ssref) from=19u to=20u
 let pgood_us = (tpg - tback)*1e6
 let ready_us = (tready - tback)*1e6
+let pgood_us_2 = (tpg2 - tback2)*1e6
+let ready_us_2 = (tready2 - tback2)*1e6
 let loop_error_mv = 1e3*(fbsettled - refsettled)
+if tready > 39e-6
+  echo "Error: ready came later than 1 us before en fell again"
+end
 echo "pgood_us = $&pgood_us"
 echo "ready_us = $&ready_us"
+echo "pgood_us_2 = $&pgood_us_2"
+echo "ready_us_2 = $&ready_us_2"
 echo "loop_error_mv = $&loop_error_mv"
 set wr_singlescale
 set wr_vecnames

@@ -81,8 +81,9 @@ Whether a row is met today is shown by ``signoff run`` and by
        up towards vout there, and the divider's lower feed-forward capacitor
        returns to the switched bottom of the string, so fb is at its ratio of
        vout as soon as the divider is enabled.
-     - ``benches/reenable.sp`` with en low for 0.3 and 1 us at every corner,
-       rows ``reenable_error`` and ``reenable_peak``. Off-times of 50 to 200 ns
+     - ``benches/reenable.sp`` with en low for 0.3 us and then, in the same
+       run, 1 us at every corner, rows ``reenable_error`` and
+       ``reenable_peak``. Off-times of 50 to 200 ns
        fall inside the en filter's band (DR2-3). The sequencer bench
        (``benches/logic/sequencer_tb.sv``, row ``sequencer_bench``) has a warm
        re-enable with pg_raw high from BIAS on.
@@ -261,7 +262,7 @@ Whether a row is met today is shown by ``signoff run`` and by
      - serious
      - The fixes of CM-1. The return is taken after the output has settled
        at no load, which is the case that the bench holds.
-     - ``benches/load_release.sp`` at every corner, rows
+     - ``benches/load_step.sp`` at every corner, after its load step, rows
        ``release_overshoot`` and ``return_undershoot`` (300 mV each).
    * - CM-3
      - After en low for 1 us at ss_cold the output overshot to 3.14 V

@@ -429,6 +429,29 @@ CI over its CPU budget
    (unchanged), 153.6 and 180.7 mV for the release and its return, 14.66 us
    to pgood, and a glitch deviation of 0.64 to 0.67% over the three corners.
 
+CI still over its CPU budget
+   After that repair the clean-clone CI run of commit 8af03a4 took 202.8 CPU
+   minutes of user time (27 min 29 s on 8 cores), 2.8 over. Two more merges,
+   again with no case dropped:
+
+   * The release from 1 mA to no load and the return to 1 mA follow the load
+     step in the load-step deck (release at 29 us, 7 us after the step,
+     return at 39 us), in place of a deck with its own wake-up and trim run
+     at each corner.
+   * The re-enable deck holds both power-downs in one run: en low for 0.3 us
+     at 20 us and for 1 us at 40 us, once the first re-enable has reached
+     ready (17.2 us after en returns) and settled. Each power-down is judged
+     until the next one starts, so the first has a 19.7 us window and the
+     second has 19 us, against 18.7 and 18 us in two runs.
+
+   ``signoff sim`` at tt with the merged decks gave 152.9 mV and 1.16 us for
+   the step, 162.8 and 188.3 mV for the release and its return (162.6 and
+   188.3 mV from the separate deck in the CI run of 8af03a4), and a re-enable
+   error of 0.064 and 0.070% (0.064% for both before), at 5.1 and 5.5 minutes
+   a run (user time, one run alone), where the two runs that each replaced
+   took 5.0 and 5.1, and 4.7 and 4.9 minutes from their folders' file times
+   in the CI run of 8af03a4.
+
 Amplifier layout
 ----------------
 

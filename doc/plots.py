@@ -85,14 +85,17 @@ def ripple(runs, out, commit, notes):
     save(figure, out, "ripple", [folder], notes)
 
 
-# LOAD STEP
+# LOAD STEP, RELEASE AND RETURN
 def load_step(runs, out, commit, notes):
     folder = runlog.run_folder(runs, "load_step")
-    undershoot = runlog.figure(folder, "undershoot_mv", log="post.log")
-    recovery = runlog.figure(folder, "recovery_us", log="post.log")
-    figure, axes = output_window(folder, 21e-6, 27e-6)
-    axes.axvline(22, color="0.6", linestyle=":", label="0.1 to 1 mA in 100 ns")
-    title(axes, f"Load step: {undershoot:.0f} mV undershoot, {recovery:.2f} us to 1%", commit)
+    undershoot, recovery, overshoot, dip = (runlog.figure(folder, name, log="post.log") for name in
+                                            ("undershoot_mv", "recovery_us", "release_overshoot_mv",
+                                             "return_undershoot_mv"))
+    figure, axes = output_window(folder, 21e-6, 41e-6)
+    for time, style, label in ((22, ":", "0.1 to 1 mA"), (29, "--", "1 mA to 0"), (39, "-.", "0 to 1 mA")):
+        axes.axvline(time, color="0.6", linestyle=style, label=f"{label} in 100 ns")
+    title(axes, f"Load step: {undershoot:.0f} mV under, {recovery:.2f} us to 1%; release: {overshoot:.0f} mV over; "
+          f"return: {dip:.0f} mV under", commit)
     axes.legend(loc="lower right", fontsize=8)
     save(figure, out, "load_step", [folder], notes)
 

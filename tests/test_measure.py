@@ -226,6 +226,41 @@ def test_reenable_peaks_in_bias_and_softstart(tmp_path, capsys, bias_bump, ramp_
     assert figures["error_pct"] == pytest.approx(1.0, rel=1e-6)
 
 
+def two_reenable_columns(first_low, second_low):
+    """En low for 0.3 us at 20 us and for 1 us at 40 us; each re-enable dips by the given % after its pgood."""
+    time = np.linspace(0, 60e-6, 60001)
+    def high(*spans):
+        return np.where(np.any([(time > a) & (time < b) for a, b in spans], axis=0), 1.8, 0.0)
+    enable = high((0.2e-6, 20e-6), (20.3e-6, 40e-6), (41e-6, 61e-6))
+    bias = high((0.6e-6, 20e-6), (20.7e-6, 40e-6), (41.4e-6, 61e-6))
+    ramp = high((2.2e-6, 11.8e-6), (22.3e-6, 31.9e-6), (43e-6, 52.6e-6))
+    pgood = high((14e-6, 20e-6), (34e-6, 40e-6), (55e-6, 61e-6))
+    vout = np.full_like(time, 3.0)
+    vout[np.searchsorted(time, 36e-6)] = 3.0 * (1 - first_low / 100)
+    vout[np.searchsorted(time, 57e-6)] = 3.0 * (1 - second_low / 100)
+    return time, [vout, enable, pgood, np.full_like(time, 1.8), bias, ramp]
+
+
+@pytest.mark.parametrize("first_low, second_low", [(1.0, 0.5), (0.5, 1.0)])
+def test_two_reenables_give_the_worse_and_each(tmp_path, capsys, first_low, second_low):
+    time, columns = two_reenable_columns(first_low, second_low)
+    write_waves(tmp_path / "waves.txt", REENABLE_NAMES, [time, *columns])
+    assert post.main(["reenable", "--off", "20e-6", "--off", "40e-6", "--waves", str(tmp_path / "waves.txt")]) == 0
+    figures = figures_of(capsys)
+    assert figures["error_pct"] == pytest.approx(max(first_low, second_low), rel=1e-6)
+    assert figures["error_pct_1"] == pytest.approx(first_low, rel=1e-6)
+    assert figures["error_pct_2"] == pytest.approx(second_low, rel=1e-6)
+    assert figures["off_ns_1"] == pytest.approx(300, abs=2)
+    assert figures["off_ns_2"] == pytest.approx(1000, abs=2)
+
+
+def test_reenable_whose_pgood_returns_after_the_next_power_down_fails(tmp_path):
+    time, columns = two_reenable_columns(1.0, 0.5)
+    columns[2][:] = np.where((time > 14e-6) & (time < 20e-6) | (time > 55e-6), 1.8, 0.0)
+    write_waves(tmp_path / "waves.txt", REENABLE_NAMES, [time, *columns])
+    assert post.main(["reenable", "--off", "20e-6", "--off", "40e-6", "--waves", str(tmp_path / "waves.txt")]) == 1
+
+
 def test_reenable_without_the_states_fails(tmp_path):
     time, columns = reenable_columns(1.0, 2.0)
     assert post_exit(tmp_path, "reenable", REENABLE_NAMES[:4], time, columns[:4]) == 1
@@ -278,7 +313,7 @@ def test_glitch_without_a_pulse_fails(tmp_path):
     assert post_exit(tmp_path, "deglitch", GLITCH_NAMES, time, columns) == 1
 
 
-# OVERDRIVE AND LOAD RELEASE
+# OVERDRIVE, AND THE LOAD STEP WITH ITS RELEASE
 def overdrive_wave(first, second):
     """3.3 V until a load at 25 us, two dips after it, then an exponential return to 3.0 V."""
     time = np.linspace(0, 31e-6, 31001)
@@ -301,33 +336,54 @@ def test_overdrive_takes_the_lowest_point_after_the_load(tmp_path, capsys, first
     assert figures["recovery_us"] == pytest.approx(1.0 + 0.5 * math.log(20 / 3), abs=2e-3)
 
 
-def release_wave(first, second):
-    """3.0 V at 1 mA, two peaks after the release at 19 us, 3.05 V before the return at 23 us, a dip to 2.9 V."""
-    time = np.linspace(0, 26e-6, 26001)
-    vout = np.full_like(time, 3.0)
-    vout[(time >= 19e-6) & (time < 23e-6)] = 3.05
-    vout[np.searchsorted(time, 19.2e-6)] = first
-    vout[np.searchsorted(time, 19.5e-6)] = second
-    vout[np.searchsorted(time, 23.4e-6)] = 2.9
+def load_wave(first, second):
+    """Load step at 22 us (dip to 2.8 V, recovery as 0.2 V e^-t/0.5us from 22.5 us), 3.0 V at 1 mA
+    until the release at 29 us, two peaks after it, 3.05 V before the return at 39 us, a dip to 2.9 V."""
+    time = np.linspace(0, 41e-6, 41001)
+    vout = np.where(time < 22.5e-6, 3.0, 3.0 - 0.2 * np.exp(-(time - 22.5e-6) / 0.5e-6))
+    vout[(time > 22.05e-6) & (time < 22.5e-6)] = 2.8   # the step's 100 ns edge
+    vout[(time > 29.05e-6) & (time < 39.05e-6)] = 3.05   # the release's and the return's edges
+    vout[time >= 39.05e-6] = 3.0
+    vout[np.searchsorted(time, 29.2e-6)] = first
+    vout[np.searchsorted(time, 29.5e-6)] = second
+    vout[np.searchsorted(time, 39.4e-6)] = 2.9
     return time, vout
 
 
+def load_run(tmp_path, *words):
+    write_waves(tmp_path / "waves.txt", ["v(vout)"], list(load_wave(3.14, 3.12)))
+    return post.main(["load_step", "--step", "22e-6", *words, "--waves", str(tmp_path / "waves.txt")])
+
+
 @pytest.mark.parametrize("first, second", [(3.14, 3.12), (3.12, 3.14)])
-def test_load_release_figures_of_a_known_wave(tmp_path, capsys, first, second):
-    time, vout = release_wave(first, second)
-    write_waves(tmp_path / "waves.txt", ["v(vout)"], [time, vout])
-    assert post.main(["load_release", "--step", "19e-6", "--back", "23e-6",
+def test_load_step_then_release_figures_of_a_known_wave(tmp_path, capsys, first, second):
+    write_waves(tmp_path / "waves.txt", ["v(vout)"], list(load_wave(first, second)))
+    assert post.main(["load_step", "--step", "22e-6", "--stop", "29e-6", "--release", "29e-6", "--back", "39e-6",
                       "--waves", str(tmp_path / "waves.txt")]) == 0
     figures = figures_of(capsys)
-    assert figures["overshoot_mv"] == pytest.approx(140, abs=1e-3)
-    assert figures["undershoot_mv"] == pytest.approx(150, abs=1e-3)
+    assert figures["undershoot_mv"] == pytest.approx(200, abs=1e-3)
+    # 0.2 V decays to 1% of 3.0 V after 0.5 us ln(20/3), counted from the step at 22 us
+    assert figures["recovery_us"] == pytest.approx(0.5 + 0.5 * math.log(20 / 3), abs=2e-3)
+    # the step's tail, 0.2 V e^-11 at 28 us, still lifts the level before the release by 3 uV
+    assert figures["release_overshoot_mv"] == pytest.approx(140, abs=5e-3)
+    assert figures["return_undershoot_mv"] == pytest.approx(150, abs=1e-3)
+
+
+def test_load_step_alone_has_no_release_figures(tmp_path, capsys):
+    assert load_run(tmp_path, "--stop", "29e-6") == 0
+    assert set(figures_of(capsys)) == {"undershoot_mv", "recovery_us"}
 
 
 def test_return_before_the_release_fails(tmp_path):
-    time, vout = release_wave(3.14, 3.12)
-    write_waves(tmp_path / "waves.txt", ["v(vout)"], [time, vout])
-    assert post.main(["load_release", "--step", "23e-6", "--back", "19e-6",
-                      "--waves", str(tmp_path / "waves.txt")]) == 1
+    assert load_run(tmp_path, "--stop", "29e-6", "--release", "39e-6", "--back", "29e-6") == 1
+
+
+def test_release_inside_the_step_window_fails(tmp_path):
+    assert load_run(tmp_path, "--stop", "29e-6", "--release", "25e-6", "--back", "39e-6") == 1
+
+
+def test_step_window_ending_before_the_step_fails(tmp_path):
+    assert load_run(tmp_path, "--stop", "20e-6") == 1
 
 
 def test_overdrive_without_a_window_after_the_load_fails(tmp_path):
