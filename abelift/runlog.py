@@ -1,4 +1,4 @@
-"""Figures that a bench printed as 'name = value' lines into its run.log or post.log."""
+"""Figures that a bench printed as 'name = value' lines into its run.log, post.log or command.log."""
 
 import re
 from pathlib import Path
@@ -32,9 +32,10 @@ def figure(folder, name, log="run.log"):
         raise MeasureError(f"{log}: {error}") from None
 
 
-def run_folder(runs, bench, **params):
-    """The one run folder of a bench under a signoff sim folder, or the one whose name holds each NAME_VALUE."""
-    found = sorted(path.parent for path in (Path(runs) / "spec" / bench).glob("*/run.log"))
+def run_folder(runs, bench, log="run.log", **params):
+    """The one run folder of a bench under a signoff sim folder, or the one whose name holds each NAME_VALUE.
+    A folder counts when it holds log: run.log for a deck, command.log for a command bench."""
+    found = sorted(path.parent for path in (Path(runs) / "spec" / bench).glob(f"*/{log}"))
     for name, value in params.items():
         found = [path for path in found if re.search(rf"(^|_){name}_{re.escape(str(value))}(_|$)", path.name)]
     if len(found) != 1:

@@ -452,6 +452,24 @@ CI still over its CPU budget
    took 5.0 and 5.1, and 4.7 and 4.9 minutes from their folders' file times
    in the CI run of 8af03a4.
 
+Output sags and pgood falls after a release to no load
+   The load-step plot of the merged deck (``make plots``, tt) shows what the
+   release rows do not measure: after the 1 mA to 0 release the output
+   overshoots and then, at no load, sags well below target before it settles.
+   Read from the load-step waveforms of the clean-clone CI run of 9c2e353 by a
+   script: 2.900 V at ss_cold 6.1 us after the release, 2.906 V at tt and
+   2.921 V at ff_hot. The same deck at ss_cold run once more with pgood, pg_raw
+   and ready written out: pg_raw falls at 35.40 us and pgood at 35.41 us, and
+   pgood returns at 37.66 us; ready stays high. In that run the output falls
+   through 3.00 V at 32.46 us, at about 46 mV/us, and goes on falling for
+   another 2.7 us, so the loop does not stop the fall until 2.7 us after the
+   output has passed its target. The likely cause, not traced node by node in a run, is the
+   high-side wind-up of the overdrive row over a shorter time: during the
+   overshoot the amplifier holds both output switches off and saturates, and
+   it needs microseconds to leave saturation. No fix yet: it stands in
+   ``signoff/pending``
+   (``release_sag``) until the wind-up repair, which bounds it with rows.
+
 Amplifier layout
 ----------------
 

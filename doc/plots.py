@@ -137,12 +137,12 @@ def against_load(runs, out, commit, notes, model=None):
     top.plot([0, 1000], error, "o", color="C0", label=SOURCE)
     bottom.plot([0, 1000], ripple_mv, "o", color="C0", label=SOURCE)
     if model is not None:
-        folder = runlog.run_folder(model, "model")
+        folder = runlog.run_folder(model, "model", log="command.log")
         folders.append(folder)
-        top.plot(LOADS_UA, [runlog.figure(folder, f"error_pct_{load}ua") for load in LOADS_UA], "s-",
-                 color="C1", label="model")
-        bottom.plot(LOADS_UA, [runlog.figure(folder, f"ripple_mv_{load}ua") for load in LOADS_UA], "s-",
-                    color="C1", label="model")
+        top.plot(LOADS_UA, [runlog.figure(folder, f"error_pct_{load}ua", log="command.log") for load in LOADS_UA],
+                 "s-", color="C1", label="model")
+        bottom.plot(LOADS_UA, [runlog.figure(folder, f"ripple_mv_{load}ua", log="command.log") for load in LOADS_UA],
+                    "s-", color="C1", label="model")
     top.set_ylabel("output error (%)")
     title(top, "Output error from 3.00 V and ripple after trim", commit,
           SOURCE + (" and model" if model is not None else ""))

@@ -65,3 +65,12 @@ def test_run_folder_is_picked_by_its_parameters(tmp_path):
         runlog.run_folder(tmp_path, "stability", phase=1)
     with pytest.raises(MeasureError):
         runlog.run_folder(tmp_path, "ripple")
+
+
+def test_command_bench_folder_is_found_by_its_command_log(tmp_path):
+    (tmp_path / "spec/model/tt").mkdir(parents=True)
+    (tmp_path / "spec/model/tt/command.log").write_text("ripple_mv_1000ua = 26.9\n")
+    with pytest.raises(MeasureError):
+        runlog.run_folder(tmp_path, "model")
+    folder = runlog.run_folder(tmp_path, "model", log="command.log")
+    assert runlog.figure(folder, "ripple_mv_1000ua", log="command.log") == pytest.approx(26.9)

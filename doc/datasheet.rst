@@ -1,0 +1,390 @@
+abelift regulated voltage doubler
+=================================
+
+abelift is a regulated voltage doubler for SKY130. It makes a trimmed 3.00 V
+rail for loads of 0 to 1 mA from a 1.7 to 1.95 V input, over -20 to 85 C,
+with 500 pF of output capacitance on chip. The system provides a 5 MHz clock
+and a 1.2 V reference. A low level on en powers the converter down, and a
+clocked wake-up reports power-good and ready.
+
+No pass transistor follows the pump. In each half of a cross-coupled doubler
+the switch that discharges the flying capacitor into the output is, for its
+half period, the output device of a three-stage switchable amplifier. The two
+halves take turns every half period, so the loop stays closed and the output
+is regulated continuously. The amplifier is stabilised by time-multiplexed
+enhanced active-feedback frequency compensation and has no Miller capacitor.
+The technique follows H. Lee and P. K. T. Mok, "An SC Voltage Doubler with
+Pseudo-Continuous Output Regulation Using a Three-Stage Switchable Opamp",
+IEEE Journal of Solid-State Circuits, vol. 42, no. 6, June 2007.
+
+Unless a paragraph names another run, every figure here comes from the
+``signoff run signoff/abelift.toml`` of a clean-clone ``.ci/run`` of commit
+9c2e353, and each plot names the commit of its own run at tt. The converter's
+benches simulate the amplifier from the netlist that Magic extracts from its
+layout (capacitance only) and every other block from its schematic, with
+estimated junction areas and wire loads. The model's figures are marked as the
+model's.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+                   vin                                                 vout
+                    |                                                   ^
+   clk --> +--------v--------+   bottom drives   +-------------------+  |  Cout
+   en  --> | clockgen        |------------------>| doubler           |--+  500 pF
+           | duty correction,|                   | Ml1-4, Mr1-4      |
+           | non-overlap,    |---+ side selects  | Mal Ral, Mar Rar  |---> vh (20 pF)
+           | level shifters  |   |  (VH domain)  | VH selector       |
+           +--------+--------+   |               | Cf1, Cf2 500 pF   |
+                    | gated clk  v               +----^---------^----+
+           +--------v-----+   +-----------------+     | gl      | gr
+           | sequencer    |-->| amplifier       |-----+---------+
+           | (SV)         |   | A1 DFC AL2 AR2  |<--- vout (Aa with Cal, Car)
+           +--^------+----+   | Aa ffwd adapt.  |<--- fb -------------+
+              |      |        +--------^--------+                     |
+       pg_raw |      +--> pgood, ready | ssref                +-------+------+
+              |              +---------+--------+             | divider      |<-- vout
+              |              | softstart, bias  |<-- vref     | trim[3:0]    |
+              |              +------------------+             +-------+------+
+              |   +------------------+                                | pg taps
+              +---| pgood comparator |<-------------------------------+
+                  +------------------+
+
+en reaches the clock generator and the sequencer through a deglitch filter.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 11 17 60
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vin
+     - supply
+     - 1.7 to 1.95 V
+     - Input and logic supply.
+   * - vss
+     - ground
+     - 0 V
+     -
+   * - vout
+     - output
+     - 3.00 V, 0 to 1 mA
+     - Regulated output with 500 pF on chip. No external capacitor is needed.
+   * - vref
+     - input
+     - 1.2 V
+     - Reference. It drives gates and capacitors only; in power-down it
+       draws 0.37 nA at ff_hot.
+   * - clk
+     - input
+     - vin logic
+     - 5 MHz clock, duty 40 to 60%. The clock generator restores equal half
+       periods from it. Its duty filter loads clk with 400 kohm to vss and
+       about 7 pF, so the clock source supplies about 2.3 uA at 1.8 V and a
+       50% duty whenever the clock runs, in power-down too (filter alone at
+       tt). The first clocks after power-up come up to 0.65 us late while the
+       filter charges, and a clock that keeps running through power-down
+       keeps it settled.
+   * - en
+     - input
+     - vin logic
+     - Enable, high for operation. A low pulse shorter than 50 ns is ignored
+       and one longer than 200 ns powers the converter down, at every corner.
+       Between the two, either can happen.
+   * - trim[3:0]
+     - input
+     - vin logic
+     - Trim code, static. Code 8 is nominal, and each code moves the output by
+       0.45 to 0.58%.
+   * - pgood
+     - output
+     - vin logic
+     - High once the output has passed 98.5% of its target and the comparator
+       has stayed high for 4 clocks. It falls at once when the output falls
+       below 97.0%, whether the clock runs or not.
+   * - ready
+     - output
+     - vin logic
+     - Wake-up complete, 16 clocks after pgood. It falls only with en.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Input supply vin
+     - 1.7
+     - 1.8
+     - 1.95
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - Load current
+     - 0
+     -
+     - 1
+     - mA
+   * - Reference vref
+     -
+     - 1.2
+     -
+     - V
+   * - Clock frequency
+     -
+     - 5
+     -
+     - MHz
+   * - Clock duty (high time over the period)
+     - 40
+     - 50
+     - 60
+     - %
+
+The three sign-off corners are tt (1.8 V, 27 C, typical passives), ss_cold
+(1.7 V, -20 C, high resistance and capacitance) and ff_hot (1.95 V, 85 C, low
+resistance and capacitance). The benches drive clk, en and trim through 1 kohm
+with 1 ns edges and vref through 2 kohm.
+
+Wake-up
+-------
+
+The sequencer counts the en-gated clock, so the wake-up is set by clock
+counts: en to pgood into 3 kohm took 14.05 to 14.66 us over the corners
+(ss_cold slowest, where the first clocks come latest while the duty filter
+charges) and ready followed about 3.2 us later.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Outputs
+     - Leaves when
+   * - OFF
+     - all low
+     - en is high and the reset synchroniser has released (2 clocks)
+   * - BIAS
+     - bias on, clocks running, output switches off
+     - 8 clocks
+   * - SOFTSTART
+     - the reference ramps from the output's present level
+     - 48 clocks
+   * - PGOOD
+     - reference bypassed; pgood after 8 clocks of settling and 4 clocks of
+       the comparator high
+     - pgood has been high for 16 clocks
+   * - READY
+     - ready
+     - en falls
+
+A low en returns every state to OFF at once. Because the soft-start capacitor
+follows the output's divided level in BIAS, a re-enable ramps from where the
+output is.
+
+.. image:: wakeup.png
+   :width: 640
+
+Trim
+----
+
+The production trim chooses one code at 27 C and 1.8 V with 1 mA of load, the
+code nearest 3.00 V, and that code is held over temperature and supply. The
+untrimmed output error, which the trim takes out, is reported and not bound.
+The trim run reads the output at code 8 with the corner's process and
+passives and the mismatch draw of the die: -0.014% at tt, -0.001% at ss_cold
+and -0.047% at ff_hot, and -0.189 to +0.217% over the 6 fixed-seed mismatch
+samples at tt. Every one of these dice took code 8. A code moves the output
+by 0.45 to 0.58% (the divider's block bench; rows ``trim_step_min`` and
+``trim_step_max`` below), so the trimmed output is within about 0.3% of
+3.00 V at 27 C before the loop's own error.
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification and every row of our own, with its limit and
+its worst case over the three corners (and over the fixed-seed mismatch
+samples where a row has them). The trim code is found at 27 C for each die and
+held. A stretch row is printed and gates nothing. The status is the sign-off
+command's own wording: it says "on the schematic" because the converter as a
+whole is not drawn, although the amplifier in it is simulated from its
+extraction.
+
+.. include:: datasheet_rows.rst
+
+Two figures miss their limit, and one behaviour has no row yet:
+
+* ``overdrive_min``: after 5 us of a 50 uA source holding the output at
+  3.3 V at no load, a 1 mA load pulls the output to 2.619 V at ss_cold
+  (2.665 V at tt, 2.698 V at ff_hot) against 2.91 V, and it is back within 1%
+  in 1.58 us. The first stage cannot act until the load has pulled the output
+  back to 3.0 V, and its first node must then rise about 0.5 V from below its
+  no-load level. A system that back-drives vout should expect this dip.
+* The ripple at 1 mA at the crossing of ss transistors, 1.7 V and -20 C with
+  low passives, with a clock of 40% duty: 40.20 mV against 40 mV (39.28 mV at
+  60% duty), from ``make duty`` on commit 899ba79, outside CI. At tt, ss_cold
+  and ff_hot the ripple is at most 31.99 mV over 40 to 60% duty.
+* After a release from 1 mA to no load the output overshoots (at most
+  176.8 mV, row ``release_overshoot``) and then, as the amplifier comes out of
+  saturation, sags below target at no load: to 2.900 V at ss_cold about 6 us
+  after the release (2.906 V at tt, 2.921 V at ff_hot), and at ss_cold pgood
+  falls for 2.25 us. These come from the load-step deck's waveforms in the
+  same CI run and from one more run of that deck at ss_cold with pgood
+  written out; no row bounds the sag yet. A system should not treat a pgood
+  fall right after a large load release as a fault of the rail.
+
+Line regulation, load regulation and the output error against load
+----------------------------------------------------------------------
+
+From the regulation bench (output after trim, mean over 1 us, at no load from
+21 to 22 us and at 1 mA from 25 to 26 us):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - No load, 1.7 V
+     - No load, 1.95 V
+     - 1 mA, 1.7 V
+     - 1 mA, 1.95 V
+   * - tt
+     - 3.0008 V
+     - 3.0024 V
+     - 2.9987 V
+     - 3.0006 V
+   * - ss_cold
+     - 3.0018 V
+     - 3.0031 V
+     - 2.9997 V
+     - 3.0013 V
+   * - ff_hot
+     - 2.9999 V
+     - 3.0019 V
+     - 2.9972 V
+     - 2.9995 V
+
+Line regulation is therefore 1.3 to 2.3 mV from 1.7 to 1.95 V (at most
+9.2 mV/V), and load regulation 1.8 to 2.8 mV from 0 to 1 mA (at most 2.8 mV/mA,
+ff_hot at 1.7 V). On the 6 fixed-seed mismatch samples at tt and 1.8 V the
+output is 2.9959 to 3.0081 V at no load and 2.9944 to 3.0066 V at 1 mA.
+
+The model predicts the output error from the divider's ratio and trim step,
+the reference error and the held amplifier's offset and DC loop gain (250 to
+510 over the corners and loads), and the ripple from the handover, the late-phase droop and the
+step between the halves, each from block runs at the corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model at
+     - 0 mA
+     - 0.25 mA
+     - 0.5 mA
+     - 1 mA
+   * - tt, error
+     - +0.073%
+     - +0.041%
+     - +0.029%
+     - +0.016%
+   * - tt, ripple
+     - 0.6 mV
+     - 12.5 mV
+     - 13.7 mV
+     - 26.9 mV
+   * - ss_cold, ripple
+     - 0.7 mV
+     - 13.3 mV
+     - 16.0 mV
+     - 29.0 mV
+   * - ff_hot, ripple
+     - 0.5 mV
+     - 11.5 mV
+     - 11.6 mV
+     - 27.7 mV
+
+Against the model bench's own transistor run at 1 mA (29.2, 29.2 and
+30.1 mV), the model's ripple is 7.9, 0.7 and 7.9% low at tt, ss_cold and
+ff_hot (row ``model_ripple``, limit 20%). The plot below shows the
+transistor figures at 0 and 1 mA with the model's four points.
+
+.. image:: error_ripple.png
+   :width: 640
+
+Ripple and load step
+--------------------
+
+The ripple is set by the handover between the two halves: for about 8 ns at
+tt neither output switch conducts fully while the incoming gate settles, and
+late in each phase the switch current falls below the load as the flying
+capacitor droops. The model takes the two terms from block runs (handover gap
+from the clock generator, settling and late shortfall from an amplifier
+transient with the selects toggling) and puts them on the output capacitor
+measured at the corner.
+
+.. image:: ripple.png
+   :width: 640
+
+The load-step deck steps the load from 0.1 to 1 mA in 100 ns, releases it to
+no load 7 us later and brings it back to 1 mA after 10 us at no load. Worst
+over the corners: 161.4 mV of undershoot on the step (ff_hot), back within 1%
+in 1.17 us (ss_cold), 176.8 mV of overshoot on the release and 203.7 mV of
+undershoot on the return (both ff_hot).
+
+.. image:: load_step.png
+   :width: 640
+
+Loop gain
+---------
+
+The loop is measured with one phase's switch state held, loaded by the output
+switch and capacitor, broken at vout and at fb, and the lower margin is taken.
+The peak near 7 kHz is the bench's 1 H feed of the held top plate resonating
+with the flying capacitor, not a part of the loop.
+
+.. image:: loop_gain.png
+   :width: 640
+
+Noise
+-----
+
+The model estimates the output noise from .noise of the amplifier in each
+held phase at 1 mA, integrated from 10 Hz to 10 MHz, with the fully-on thick-oxide
+switches (active footer, idle keeper, trim switches), whose kit noise model
+gives a negative figure when fully on, replaced by the thermal noise of their
+on-resistance. It is an estimate, with no periodic noise analysis of the
+switching converter: 220 uV rms at tt, 196 uV rms at ss_cold and 249 uV rms
+at ff_hot (worse of the two phases, model bench of the same run). The
+switching ripple, about 30 mV peak to peak at 1 mA, is the larger
+disturbance.
+
+Layout
+------
+
+The amplifier with its compensation capacitors is drawn by
+``layout/amplifier.py``: 56,041 um2 (193.5 x 289.6 um), with a common-centroid
+input pair, no DRC violation and an LVS match in the
+``signoff run signoff/amplifier.toml`` of the same CI run (SIGNOFF PASS). The flying,
+output and VH capacitors (about 0.75 mm2 of MIM) and the other blocks are not
+drawn.
+
+.. image:: amplifier_layout.png
+   :width: 480
+
+The plots in this document are generated: ``make plots`` and
+``make plots-model`` run the benches at tt and ``doc/plots.py`` draws them, and
+each names the commit that it was made from. The table of rows is generated by
+``abelift/datasheet.py`` from the sign-off run's table.

@@ -43,71 +43,66 @@ en  --> | clockgen        |------------------>| doubler           |--+  500 pF
 ## Results
 
 Every figure below comes from the `signoff run signoff/abelift.toml` of a
-clean-clone `.ci/run` of commit c9631cc. The amplifier is simulated from the
-netlist that Magic extracts from its layout (capacitance only); the other
-blocks are simulated from their SPICE netlists, with estimated junction areas
-and wire loads. The last column names the amplifier's source: "extracted" for
-every whole-circuit bench and the stability bench, "none" where the bench has
-no amplifier. "Worst" is the worst case over the corners tt, ss_cold and
-ff_hot, and over the mismatch samples where a row has them. The trim code is
-found at 27 C and 1.8 V for each die and held.
+clean-clone `.ci/run` of commit 9c2e353, whose last line is SIGNOFF OPEN: every
+row is met except `overdrive_min`, which `signoff/pending` lists. The amplifier
+is simulated from the netlist that Magic extracts from its layout (capacitance
+only); the other blocks are simulated from their SPICE netlists, with estimated
+junction areas and wire loads. The last column names the amplifier's source:
+"extracted" for every whole-circuit bench and the stability bench, "none" where
+the bench has no amplifier. "Worst" is the worst case over the corners tt,
+ss_cold and ff_hot, and over the mismatch samples where a row has them. The
+trim code is found at 27 C and 1.8 V for each die and held. The datasheet
+(`doc/datasheet.rst`) lists every row of that run, from a table that
+`abelift/datasheet.py` generates from the run's own table.
 
 | row | limit | worst | where | amplifier |
 |---|---|---|---|---|
-| output at 1 mA after wake-up (function) | 2.91 to 3.09 V | 3.0007 V | ss_cold | extracted |
+| output at 1 mA after wake-up (function) | 2.91 to 3.09 V | 2.9995 V | ff_hot | extracted |
 | output after trim, no load, 1.7 and 1.95 V | 2.91 to 3.09 V | 3.0031 V | ss_cold, 1.95 V | extracted |
 | output after trim, 1 mA, 1.7 and 1.95 V | 2.91 to 3.09 V | 2.9972 V | ff_hot, 1.7 V | extracted |
-| output after trim, 1 mA, 6 mismatch samples | 2.91 to 3.09 V | 2.9953 V | tt sample 1 | extracted |
-| ripple at 1 mA | 40 mV p-p | 29.5 mV | ss_cold | extracted |
-| undershoot, 0.1 to 1 mA in 100 ns | 300 mV | 172.9 mV | ff_hot | extracted |
-| recovery to within 1% | 5 us (stretch 2 us) | 1.12 us | ss_cold | extracted |
-| ripple at 1 mA, 6 mismatch samples (own row) | 40 mV p-p | 31.3 mV | tt sample 2 | extracted |
+| output after trim, 1 mA, 6 mismatch samples | 2.91 to 3.09 V | 3.0066 V | tt sample 5 | extracted |
+| ripple at 1 mA | 40 mV p-p | 29.7 mV | ff_hot | extracted |
+| undershoot, 0.1 to 1 mA in 100 ns | 300 mV | 161.4 mV | ff_hot | extracted |
+| recovery to within 1% | 5 us (stretch 2 us) | 1.17 us | ss_cold | extracted |
+| ripple at 1 mA, 6 mismatch samples (own row) | 40 mV p-p | 37.1 mV | tt sample 3 | extracted |
 | phase margin, held phase, 0 and 1 mA | 45 deg | 53.8 deg | ff_hot, 1 mA | extracted |
 | phase margin at 0.1 mA (own row) | 45 deg | 55.9 deg | ff_hot | extracted |
-| enable to power-good into 3 kohm | 20 us | 14.00 us | ss_cold | extracted |
-| output error after power-good | 2% | 0.69% (0.85% on mismatch samples) | ss_cold (tt sample 1) | extracted |
-| power-down input current | 2 uA | 0.0125 uA | ff_hot | extracted |
-| no-load input current | 500 uA | 245.0 uA | tt | extracted |
-| efficiency at 1.8 V, 1 mA (stretch) | 70% | 72.3% | tt | extracted |
+| enable to power-good into 3 kohm | 20 us | 14.66 us | ss_cold | extracted |
+| output error after power-good | 2% | 0.68% (0.96% on mismatch samples) | ss_cold (tt sample 3) | extracted |
+| power-down input current, with the sequencer's gate-level cells | 2 uA | 0.0288 uA | ff_hot | extracted |
+| no-load input current | 500 uA | 253.7 uA | tt | extracted |
+| efficiency at 1.8 V, 1 mA (stretch) | 70% | 72.1% | tt | extracted |
+| model against transistors, ripple at 1 mA | 20% | 7.9% | ff_hot | extracted |
 | amplifier offset at fb, 6 samples a corner (own row) | 6 mV | 3.92 mV | tt sample 1 | extracted |
 | amplifier offset at no load and 1.95 V, 30 samples a corner (own row) | 6 mV | 4.62 mV | tt sample 1 | extracted |
-| re-enable after en low for 0.3 and 1 us (own rows) | 2% error, 3% peak | 0.100% and 0.079% | ss_cold, 1 us; ff_hot, 0.3 us | extracted |
+| re-enable after en low for 0.3 us, then 1 us, in one run (own rows) | 2% error, 3% peak | 0.097% and 0.107% | ss_cold, ff_hot | extracted |
 | 40 ns low pulse on en in READY at 1 mA (own rows) | 1% output, no fall of pgood or ready | 0.67%, none | ss_cold | extracted |
 | en filter: longest low pulse ignored, shortest that acts (own rows) | 50 ns, 200 ns | 72.5 ns, 133.4 ns | ff_hot, ss_cold | none |
 | lowest output after an overdrive at no load, then 1 mA (own row) | 2.91 V | 2.619 V, missed | ss_cold | extracted |
-| recovery after that overdrive (own row) | 5 us | 1.62 us | ss_cold | extracted |
-| overshoot of a 1 mA to 0 release, undershoot of the return (own rows) | 300 mV | 174 mV, 218 mV | ff_hot | extracted |
-| doubler deficit and headroom at duty 0.4 to 0.6 (own rows) | 20 mV, 130 mV | 8.8 mV, 169 mV | ss_cold, duty 0.6 | none |
+| recovery after that overdrive (own row) | 5 us | 1.58 us | ss_cold | extracted |
+| overshoot of a 1 mA to 0 release, undershoot of the return, after the load step (own rows) | 300 mV | 176.8 mV, 203.7 mV | ff_hot | extracted |
+| doubler deficit and headroom at duty 0.4 to 0.6 (own rows) | 20 mV, 130 mV | 3.7 mV, 184.5 mV | ss_cold, duty 0.6 | none |
+| sequencer bench failures (wake-up counts, en low in each state, en back within a clock, clock stopped in READY, pg_raw high from BIAS, pg_raw chatter) | 0 | 0 | Verilator | none |
+| unknown outputs after reset | 0 | 0 | Icarus | none |
+| routing and antenna violations | 0 | 0, 0 | OpenROAD, sky130hd | none |
+| setup and hold slack at the slow corner (ss, -40 C, 1.60 V), 5% derate | 0 ns | 118.79 ns, 0.671 ns | routed design | none |
+| setup and hold slack at the fast corner (ff, -40 C, 1.95 V), 5% derate | 0 ns | 119.62 ns, 0.199 ns | routed design | none |
 
-The sequencer's rows and the power-down current with its standard cells are
-newer than that run. They come from `signoff sim` runs of commit b4dc3d6, one
-run each, with the amplifier extracted in the shutdown bench.
+Every whole-circuit bench co-simulates the sequencer as RTL (d_cosim with a
+Verilator library), which draws no current, except the shutdown bench, which
+simulates the sequencer's gate-level netlist on the kit's hd cells, so its
+power-down figure includes the cells' leakage, apart from their drain
+junctions, which the kit's cell netlists leave without areas. The extracted
+amplifier costs some margin against the same rows on its schematic
+(clean-clone CI run of 2b91e13, the amplifier unchanged until 47e3db7): the
+phase margin falls from 66.9 to 53.8 deg, the ripple rises from 27.1 to
+29.5 mV, the load-step undershoot from 138 to 173 mV and the return
+undershoot from 173 to 218 mV, all worst over the corners.
 
-| row | limit | result | run |
-|---|---|---|---|
-| sequencer bench failures (wake-up counts, en low in each state, en back within a clock, clock stopped in READY, pg_raw high from BIAS, pg_raw chatter) | 0 | 0 | `sequencer`, Verilator |
-| unknown outputs after reset | 0 | 0 | `sequencer`, Icarus |
-| routing and antenna violations | 0 | 0, 0 | `flow`, sky130hd |
-| setup and hold slack at the slow corner (ss, -40 C, 1.60 V), 5% derate | 0 ns | 118.79 ns, 0.671 ns | `flow`, routed design |
-| setup and hold slack at the fast corner (ff, -40 C, 1.95 V), 5% derate | 0 ns | 119.62 ns, 0.199 ns | `flow`, routed design |
-| power-down input current, with the sequencer's cells | 2 uA | 0.0296 uA | `shutdown`, ff_hot |
-
-The extracted amplifier costs some margin against the same rows on its
-schematic (clean-clone CI run of 2b91e13, the amplifier unchanged until
-47e3db7): the phase margin falls from 66.9 to 53.8 deg, the ripple rises from
-27.1 to 29.5 mV, the load-step undershoot from 138 to 173 mV and the return
-undershoot from 173 to 218 mV, all worst over the corners. The power-down
-current of the table above (0.0125 uA) leaves out the sequencer's standard cells,
-because every bench but shutdown co-simulates the sequencer as RTL (d_cosim with
-a Verilator library), which draws no current. The shutdown bench now simulates
-the sequencer's gate-level netlist on the kit's hd cells, so its figure of
-0.0296 uA includes the cells' leakage, apart from their drain junctions, which
-the kit's cell netlists leave without areas.
-
-Rows of the specification that are not met, and parts that are not built yet
-(the datasheet), are listed in `signoff/pending`, which CI prints, as are the
-misses of the runs outside CI. That `.ci/run` took 20 min 42 s on 8 cores (158
-CPU minutes).
+Rows of the specification that are not met are listed in `signoff/pending`,
+which CI prints, as are the misses of the runs outside CI. That `.ci/run`
+took 23 min 31 s on 8 cores, with 176.1 CPU minutes of user time against a
+budget of 200.
 
 ## Layout
 
@@ -117,8 +112,9 @@ deck and Magic, matches it to `cir/amplifier.sp` with netgen and extracts its
 capacitance, and every whole-circuit bench and the stability bench simulate the
 extracted netlist. On the drawn layout and its extraction, the
 `signoff run signoff/amplifier.toml` of the clean-clone `.ci/run` of commit
-c9631cc gives an area of 56,041 um2 (193.5 x 289.6 um), no DRC violation, an
-LVS match, 2,441 fF of wiring and a phase margin of 53.8 deg. The floorplan, matching and results are in `doc/layout.rst`, and the
+9c2e353 gives an area of 56,041 um2 (193.5 x 289.6 um), no DRC violation, an
+LVS match and a phase margin of 53.8 deg (SIGNOFF PASS); the wiring
+capacitance, 2,441 fF, is from the run of commit c9631cc. The floorplan, matching and results are in `doc/layout.rst`, and the
 failures met while drawing it in `doc/notes.rst`.
 
 ![Amplifier layout](doc/amplifier_layout.png)
@@ -160,7 +156,7 @@ reports.
 | `tests/` | unit tests of the measurements, and the planted faults in `faults/` |
 | `abelift/` | Python measurements that the benches' post scripts use, the model of output error and ripple with its bench, the flow's report reader and the gate-level netlist writer |
 | `signoff/` | sign-off configurations (the converter, and the amplifier alone), the locked limits and the list of open items |
-| `doc/` | design review, design notes, the amplifier layout and its picture with the script that draws it, and the datasheet's plots with `plots.py` |
+| `doc/` | the datasheet with its generated table of rows, design review, design notes, the amplifier layout and its picture with the script that draws it, and the datasheet's plots with `plots.py` |
 
 ## Commands
 
@@ -253,8 +249,14 @@ The datasheet's plots are drawn by `doc/plots.py` from runs at tt that `make plo
 starts (wake-up, ripple at 1 mA, load step, loop gain in each held phase, and
 output error and ripple at 0 and 1 mA). The PNGs in `doc/` are generated and are
 committed with the script, and each names the commit it was made from. `make
-plots-model` adds the model's output error and ripple against load, and fails
-while the model bench is missing.
+plots-model` then runs the model bench at tt and adds the model's output error
+and ripple against load to the error and ripple plot. The datasheet,
+`doc/datasheet.rst`, shows them; its table of rows, `doc/datasheet_rows.rst`,
+is generated by `abelift/datasheet.py` from the `spec/table.md` of a sign-off
+run:
+
+    python3 -m abelift.datasheet --table build/signoff/abelift/spec/table.md \
+      --run "the run, as the datasheet names it" --out doc/datasheet_rows.rst
 
     make plots
     make plots-model
