@@ -74,7 +74,8 @@ def load_step(waves, args):
     if args.release is not None:
         if args.release < stop:
             raise MeasureError("the load is released before the step's window ends")
-        figures |= release_figures(time, vout, args.release, args.back)
+        pgood = vector(waves, "v(pgood)")
+        figures |= release_figures(time, vout, pgood, logic_level(waves), args.release, args.back)
     return figures
 
 
@@ -128,14 +129,18 @@ def overdrive(waves, args):
     }
 
 
-def release_figures(time, vout, release, back):
-    """Overshoot after the 1 mA release and undershoot after the return, against the level before each."""
+def release_figures(time, vout, pgood, level, release, back):
+    """Overshoot after the 1 mA release and undershoot after the return, against the level before each,
+    and, at no load between them, the lowest output and the falls of pgood."""
     if back <= release:
         raise MeasureError("the load returns before it is released")
+    _, unloaded = window(*checked(time, vout), release, back)
     # an overshoot is the undershoot of the inverted output
     return {
         "release_overshoot_mv": undershoot(time, -vout, release, 1e-6, back - release) * 1e3,
         "return_undershoot_mv": undershoot(time, vout, back, 1e-6, time[-1] - back) * 1e3,
+        "release_lowest_v": float(np.min(unloaded)),
+        "release_pgood_falls": count_edges(time, pgood, level, -1, start=release, stop=back),
     }
 
 
@@ -164,7 +169,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--waves", help="wrdata file (default: waves.txt in SIGNOFF_DIR)")
-    parser.add_argument("--step", type=float, default=21e-6, help="load step or release start, s")
+    parser.add_argument("--step", type=float, default=21e-6,
+                        help="start of the load step, or of the overdrive's load, s")
     parser.add_argument("--stop", type=float, help="end of the load step's window (default: the run's end), s")
     parser.add_argument("--release", type=float, help="start of the 1 mA release after the load step, s")
     parser.add_argument("--back", type=float, default=23e-6, help="start of the load's return, s")

@@ -14,8 +14,9 @@ bload vout 0 i=vsel*(0.1m + 0.9m*ramp(time, 22u) - 1m*ramp(time, 29u) + 1m*ramp(
 
 .include trim.inc
 
-* undershoot_mv and recovery_us (step window 22 to 29 us), release_overshoot_mv and
-* return_undershoot_mv are taken from waves.txt by the post script
+* undershoot_mv and recovery_us (step window 22 to 29 us), release_overshoot_mv,
+* return_undershoot_mv, and the lowest output and the falls of pgood at no load between the
+* release and the return are taken from waves.txt by the post script
 
 .control
 tran 1n 41u 0 2n
@@ -28,7 +29,7 @@ end
 echo "ready_us = $&ready_us"
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(vout)
+wrdata waves.txt v(vout) v(pgood) v(vin)
 .endc
 
 .end

@@ -88,12 +88,14 @@ Pins
      - input
      - vin logic
      - 5 MHz clock, duty 40 to 60%. The clock generator restores equal half
-       periods from it. Its duty filter loads clk with 400 kohm to vss and
-       about 7 pF, so the clock source supplies about 2.3 uA at 1.8 V and a
-       50% duty whenever the clock runs, in power-down too (filter alone at
-       tt). The first clocks after power-up come up to 0.65 us late while the
-       filter charges, and a clock that keeps running through power-down
-       keeps it settled.
+       periods from it. Its duty filter loads clk with two 200 kohm resistors
+       in series to vss, with 3 pF at their midpoint, so the clock source
+       supplies 2.32 uA on average at 1.8 V and 50% duty whenever the clock
+       runs, in power-down too (a transient of the filter's devices alone at
+       tt, schematic; design notes, "Clock pin load in power-down"). The first
+       clocks after power-up come up to 0.65 us late while the filter charges
+       (design notes, "CI over its CPU budget"), and a clock that keeps running
+       through power-down keeps it settled.
    * - en
      - input
      - vin logic
@@ -228,7 +230,7 @@ extraction.
 
 .. include:: datasheet_rows.rst
 
-Two figures miss their limit, and one behaviour has no row yet:
+Three figures miss their limit:
 
 * ``overdrive_min``: after 5 us of a 50 uA source holding the output at
   3.3 V at no load, a 1 mA load pulls the output to 2.619 V at ss_cold
@@ -240,14 +242,17 @@ Two figures miss their limit, and one behaviour has no row yet:
   low passives, with a clock of 40% duty: 40.20 mV against 40 mV (39.28 mV at
   60% duty), from ``make duty`` on commit 899ba79, outside CI. At tt, ss_cold
   and ff_hot the ripple is at most 31.99 mV over 40 to 60% duty.
-* After a release from 1 mA to no load the output overshoots (at most
-  176.8 mV, row ``release_overshoot``) and then, as the amplifier comes out of
-  saturation, sags below target at no load: to 2.900 V at ss_cold about 6 us
-  after the release (2.906 V at tt, 2.921 V at ff_hot), and at ss_cold pgood
-  falls for 2.25 us. These come from the load-step deck's waveforms in the
-  same CI run and from one more run of that deck at ss_cold with pgood
-  written out; no row bounds the sag yet. A system should not treat a pgood
-  fall right after a large load release as a fault of the rail.
+* ``release_pgood``: after a release from 1 mA to no load the output
+  overshoots (at most 176.8 mV, row ``release_overshoot``) and then, as the
+  amplifier comes out of saturation, sags below target at no load: to
+  2.900 V at ss_cold about 6 us after the release (2.906 V at tt, 2.921 V at
+  ff_hot, read from the load-step waveforms of the same CI run), and at
+  ss_cold pgood falls for 2.25 us (one more run of that deck with pgood
+  written out). The row, added after that run, counts pgood's falls from the
+  release to the return and allows none: 1 fall at ss_cold and none at tt and ff_hot
+  (``signoff sim`` of the load-step bench at each corner). A system should not
+  treat a pgood fall right after a large load release as a fault of the
+  rail.
 
 Line regulation, load regulation and the output error against load
 ----------------------------------------------------------------------
@@ -329,13 +334,14 @@ transistor figures at 0 and 1 mA with the model's four points.
 Ripple and load step
 --------------------
 
-The ripple is set by the handover between the two halves: for about 8 ns at
-tt neither output switch conducts fully while the incoming gate settles, and
-late in each phase the switch current falls below the load as the flying
-capacitor droops. The model takes the two terms from block runs (handover gap
-from the clock generator, settling and late shortfall from an amplifier
-transient with the selects toggling) and puts them on the output capacitor
-measured at the corner.
+The ripple is set by the handover between the two halves: for about 8 ns at tt
+(3.2 ns of gap and 4.8 ns of settling, from the model bench's block runs)
+neither output switch conducts fully while the incoming gate settles, and late
+in each phase the switch current falls below the load as the flying capacitor
+droops. The model takes the two terms from block runs (handover gap from the
+clock generator, settling and late shortfall from an amplifier transient with
+the selects toggling) and puts them on the output capacitor measured at the
+corner.
 
 .. image:: ripple.png
    :width: 640
@@ -378,10 +384,10 @@ Layout
 
 The amplifier with its compensation capacitors is drawn by
 ``layout/amplifier.py``: 56,041 um2 (193.5 x 289.6 um), with a common-centroid
-input pair, no DRC violation and an LVS match in the
-``signoff run signoff/amplifier.toml`` of the same CI run (SIGNOFF PASS). The flying,
-output and VH capacitors (about 0.75 mm2 of MIM) and the other blocks are not
-drawn.
+input pair, no DRC violation and an LVS match in the ``signoff run
+signoff/amplifier.toml`` of the same CI run (SIGNOFF PASS). The flying, output
+and VH capacitors (about 0.76 mm2 of MIM at the kit's 2 fF/um2, by calculation)
+and the other blocks are not drawn.
 
 .. image:: amplifier_layout.png
    :width: 480

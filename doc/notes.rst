@@ -59,6 +59,18 @@ First clocks delayed by the duty correction
    filter is passive, so a clock that runs before en keeps it settled and a
    re-enable is not delayed.
 
+Clock pin load in power-down
+   The duty filter hangs on clk: two 200 kohm high-resistance poly resistors
+   in series to vss, with 3 pF of MIM at their midpoint and the two 100 ns
+   poles behind it. A transient of these seven devices alone at tt (5 MHz,
+   1.8 V, 50% duty, 1 ns edges, 10 us, mean from 8 to 10 us) gave 2.32 uA
+   drawn from the clock source on average, which flows whenever the clock
+   runs, also in power-down, where the converter draws 0.029 uA from vin.
+   Cause: the filter is passive, so that it stays settled while the clock
+   runs before en. No fix yet: a switch in series with clk that opens in
+   power-down would stop the current but bring back first clocks up to
+   0.65 us late after each wake-up. The datasheet's pin table states the load.
+
 Wider bottom-plate switches raised the ripple
    Doubling Ml4 and Mr4 to 560 um, with their drivers, raised the headroom at
    ss_cold_low by about 4.7 mV (138.2 to 140.7 mV), but the ripple at 1 mA
@@ -466,9 +478,11 @@ Output sags and pgood falls after a release to no load
    output has passed its target. The likely cause, not traced node by node in a run, is the
    high-side wind-up of the overdrive row over a shorter time: during the
    overshoot the amplifier holds both output switches off and saturates, and
-   it needs microseconds to leave saturation. No fix yet: it stands in
-   ``signoff/pending``
-   (``release_sag``) until the wind-up repair, which bounds it with rows.
+   it needs microseconds to leave saturation. The load-step deck now writes
+   pgood out, and the post script prints the lowest output and the falls of
+   pgood from the release to the return; row ``release_pgood`` allows none.
+   ``signoff sim`` at ss_cold gave 2.900 V and 1 fall. No fix yet: the row
+   stands in ``signoff/pending`` until the wind-up repair.
 
 Amplifier layout
 ----------------

@@ -338,7 +338,8 @@ def test_overdrive_takes_the_lowest_point_after_the_load(tmp_path, capsys, first
 
 def load_wave(first, second):
     """Load step at 22 us (dip to 2.8 V, recovery as 0.2 V e^-t/0.5us from 22.5 us), 3.0 V at 1 mA
-    until the release at 29 us, two peaks after it, 3.05 V before the return at 39 us, a dip to 2.9 V."""
+    until the release at 29 us, two peaks after it and a sag to 2.95 V at 33 us, 3.05 V before the return at
+    39 us, a dip to 2.9 V."""
     time = np.linspace(0, 41e-6, 41001)
     vout = np.where(time < 22.5e-6, 3.0, 3.0 - 0.2 * np.exp(-(time - 22.5e-6) / 0.5e-6))
     vout[(time > 22.05e-6) & (time < 22.5e-6)] = 2.8   # the step's 100 ns edge
@@ -346,21 +347,38 @@ def load_wave(first, second):
     vout[time >= 39.05e-6] = 3.0
     vout[np.searchsorted(time, 29.2e-6)] = first
     vout[np.searchsorted(time, 29.5e-6)] = second
+    vout[np.searchsorted(time, 33e-6)] = 2.95
     vout[np.searchsorted(time, 39.4e-6)] = 2.9
     return time, vout
 
 
+LOAD_NAMES = ["v(vout)", "v(pgood)", "v(vin)"]
+
+
+def load_columns(first, second, dips=0):
+    """load_wave with pgood high from 15 us, low for 1 us at each of the given number of dips after the release."""
+    time, vout = load_wave(first, second)
+    pgood = np.where(time > 15e-6, 1.8, 0.0)
+    for dip in range(dips):
+        pgood[(time > (31 + 2 * dip) * 1e-6) & (time < (32 + 2 * dip) * 1e-6)] = 0.0
+    return time, [vout, pgood, np.full_like(time, 1.8)]
+
+
 def load_run(tmp_path, *words):
-    write_waves(tmp_path / "waves.txt", ["v(vout)"], list(load_wave(3.14, 3.12)))
+    time, columns = load_columns(3.14, 3.12)
+    write_waves(tmp_path / "waves.txt", LOAD_NAMES, [time, *columns])
     return post.main(["load_step", "--step", "22e-6", *words, "--waves", str(tmp_path / "waves.txt")])
 
 
-@pytest.mark.parametrize("first, second", [(3.14, 3.12), (3.12, 3.14)])
-def test_load_step_then_release_figures_of_a_known_wave(tmp_path, capsys, first, second):
-    write_waves(tmp_path / "waves.txt", ["v(vout)"], list(load_wave(first, second)))
+@pytest.mark.parametrize("first, second, dips", [(3.14, 3.12, 0), (3.12, 3.14, 2)])
+def test_load_step_then_release_figures_of_a_known_wave(tmp_path, capsys, first, second, dips):
+    time, columns = load_columns(first, second, dips)
+    write_waves(tmp_path / "waves.txt", LOAD_NAMES, [time, *columns])
     assert post.main(["load_step", "--step", "22e-6", "--stop", "29e-6", "--release", "29e-6", "--back", "39e-6",
                       "--waves", str(tmp_path / "waves.txt")]) == 0
     figures = figures_of(capsys)
+    assert figures["release_pgood_falls"] == dips
+    assert figures["release_lowest_v"] == pytest.approx(2.95, abs=1e-9)
     assert figures["undershoot_mv"] == pytest.approx(200, abs=1e-3)
     # 0.2 V decays to 1% of 3.0 V after 0.5 us ln(20/3), counted from the step at 22 us
     assert figures["recovery_us"] == pytest.approx(0.5 + 0.5 * math.log(20 / 3), abs=2e-3)
@@ -376,6 +394,13 @@ def test_load_step_alone_has_no_release_figures(tmp_path, capsys):
 
 def test_return_before_the_release_fails(tmp_path):
     assert load_run(tmp_path, "--stop", "29e-6", "--release", "39e-6", "--back", "29e-6") == 1
+
+
+def test_release_without_pgood_fails(tmp_path):
+    time, columns = load_columns(3.14, 3.12)
+    write_waves(tmp_path / "waves.txt", ["v(vout)", "v(vin)"], [time, columns[0], columns[2]])
+    assert post.main(["load_step", "--step", "22e-6", "--stop", "29e-6", "--release", "29e-6", "--back", "39e-6",
+                      "--waves", str(tmp_path / "waves.txt")]) == 1
 
 
 def test_release_inside_the_step_window_fails(tmp_path):
