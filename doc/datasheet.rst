@@ -19,9 +19,11 @@ IEEE Journal of Solid-State Circuits, vol. 42, no. 6, June 2007.
 
 Unless a paragraph names another run, every figure here comes from the
 ``signoff run signoff/abelift.toml`` of a clean-clone ``.ci/run`` of commit
-9c2e353, and the plots come from ``make plots`` and ``make plots-model`` runs
-at tt and 1.8 V of that commit, drawn at commit e42152f, which changes no
-circuit, bench or model (the name in each plot's title). The converter's
+db34761; the run of commit 9c2e353, before the row ``release_pgood`` was added,
+gave the same figure for every other row. The plots come from ``make plots``
+and ``make plots-model`` runs at tt and 1.8 V of commit 9c2e353, drawn at
+commit e42152f, which changes no circuit, bench or model (the name in each
+plot's title). The converter's
 benches simulate the amplifier from the netlist that Magic extracts from its
 layout (capacitance only) and every other block from its schematic, with
 estimated junction areas and wire loads. The model's figures are marked as the
@@ -250,7 +252,7 @@ Three figures miss their limit:
   ss_cold pgood falls for 2.25 us (one more run of that deck with pgood
   written out). The row, added after that run, counts pgood's falls from the
   release to the return and allows none: 1 fall at ss_cold and none at tt and ff_hot
-  (``signoff sim`` of the load-step bench at each corner). A system should not
+  (``signoff sim`` of the load-step bench at each corner, and the CI run). A system should not
   treat a pgood fall right after a large load release as a fault of the
   rail.
 

@@ -263,7 +263,10 @@ Whether a row is met today is shown by ``signoff run`` and by
      - The fixes of CM-1. The return is taken after the output has settled
        at no load, which is the case that the bench holds.
      - ``benches/load_step.sp`` at every corner, after its load step, rows
-       ``release_overshoot`` and ``return_undershoot`` (300 mV each).
+       ``release_overshoot`` and ``return_undershoot`` (300 mV each), and
+       ``release_pgood`` (no fall of pgood from the release to the return),
+       which misses at ss_cold, where the output sags to 2.900 V after the
+       overshoot, and stands in ``signoff/pending``.
    * - CM-3
      - After en low for 1 us at ss_cold the output overshot to 3.14 V
        (``reenable_peak`` 4.60%, ``reenable_error`` 2.44%), because fb

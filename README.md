@@ -43,8 +43,9 @@ en  --> | clockgen        |------------------>| doubler           |--+  500 pF
 ## Results
 
 Every figure below comes from the `signoff run signoff/abelift.toml` of a
-clean-clone `.ci/run` of commit 9c2e353, whose last line is SIGNOFF OPEN: every
-row is met except `overdrive_min`, which `signoff/pending` lists. The amplifier
+clean-clone `.ci/run` of commit db34761, whose last line is SIGNOFF OPEN: every
+row is met except `overdrive_min` and `release_pgood`, which `signoff/pending`
+lists. The amplifier
 is simulated from the netlist that Magic extracts from its layout (capacitance
 only); the other blocks are simulated from their SPICE netlists, with estimated
 junction areas and wire loads. The last column names the amplifier's source:
@@ -81,6 +82,7 @@ trim code is found at 27 C and 1.8 V for each die and held. The datasheet
 | lowest output after an overdrive at no load, then 1 mA (own row) | 2.91 V | 2.619 V, missed | ss_cold | extracted |
 | recovery after that overdrive (own row) | 5 us | 1.58 us | ss_cold | extracted |
 | overshoot of a 1 mA to 0 release, undershoot of the return, after the load step (own rows) | 300 mV | 176.8 mV, 203.7 mV | ff_hot | extracted |
+| falls of pgood at no load after that release, until the return (own row) | 0 | 1, missed (the output sags to 2.900 V) | ss_cold | extracted |
 | doubler deficit and headroom at duty 0.4 to 0.6 (own rows) | 20 mV, 130 mV | 3.7 mV, 184.5 mV | ss_cold, duty 0.6 | none |
 | sequencer bench failures (wake-up counts, en low in each state, en back within a clock, clock stopped in READY, pg_raw high from BIAS, pg_raw chatter) | 0 | 0 | Verilator | none |
 | unknown outputs after reset | 0 | 0 | Icarus | none |
@@ -101,8 +103,11 @@ undershoot from 173 to 218 mV, all worst over the corners.
 
 Rows of the specification that are not met are listed in `signoff/pending`,
 which CI prints, as are the misses of the runs outside CI. That `.ci/run`
-took 23 min 31 s on 8 cores, with 176.1 CPU minutes of user time against a
-budget of 200.
+took 31 min 21 s on 8 cores and 237.4 CPU minutes of user time, over the
+budget of 200. The same benches took 176.1 CPU minutes in the run of 9c2e353
+and 156.8 in the run of dcfa91b (20 min 50 s); the run of db34761 adds no
+simulated time, but the same re-enable run took 598 s in it against 322 s in
+the run of dcfa91b, so this machine's speed varied by that much between runs.
 
 ## Layout
 
@@ -112,7 +117,7 @@ deck and Magic, matches it to `cir/amplifier.sp` with netgen and extracts its
 capacitance, and every whole-circuit bench and the stability bench simulate the
 extracted netlist. On the drawn layout and its extraction, the
 `signoff run signoff/amplifier.toml` of the clean-clone `.ci/run` of commit
-9c2e353 gives an area of 56,041 um2 (193.5 x 289.6 um), no DRC violation, an
+db34761 gives an area of 56,041 um2 (193.5 x 289.6 um), no DRC violation, an
 LVS match and a phase margin of 53.8 deg (SIGNOFF PASS); the wiring
 capacitance, 2,441 fF, is from the run of commit c9631cc. The floorplan, matching and results are in `doc/layout.rst`, and the
 failures met while drawing it in `doc/notes.rst`.
