@@ -94,7 +94,7 @@ vo vout 0 3.0
 ven ens 0 {vdd}
 ren ens en 1k
 """ + "\n".join(f"vt{bit} t{bit}s 0 {{{vdd}*b{bit}}}\nrt{bit} t{bit}s t{bit} 1k" for bit in range(4)) + """
-xdiv vout 0 fb pgr pgf t0 t1 t2 t3 en divider
+xdiv vout 0 fb pgr pgf t0 t1 t2 t3 en fbb divider
 cfb fb 0 20f    $ amplifier input and line
 cpr pgr 0 5f
 cpf pgf 0 5f
@@ -106,7 +106,7 @@ set num_threads=1
 
 def mismatch_deck(header, netlist, vdd):
     """Copies of the divider at code 8, each with its own mismatch draw."""
-    copies = [f"xdiv{index} vout 0 fb{index} pgr{index} pgf{index} t0 t1 t2 t3 en divider"
+    copies = [f"xdiv{index} vout 0 fb{index} pgr{index} pgf{index} t0 t1 t2 t3 en fbb{index} divider"
               for index in range(MISMATCH_COPIES)]
     ratios = " ".join(f"v(fb{index})" for index in range(MISMATCH_COPIES))
     return head("divider ratio mismatch at code 8", header, netlist) + f"""
@@ -145,7 +145,7 @@ rrun runs ss_run 1k
 vbyp byps 0 {vdd}
 rbyp byps ss_bypass 1k
 {trim_sources(vdd, REFERENCE_CODE)}
-xdiv vout 0 fb pgr pgf t0 t1 t2 t3 bias_en divider
+xdiv vout 0 fb pgr pgf t0 t1 t2 t3 bias_en fbb divider
 xss vin 0 vref fb bias_en ss_run ss_bypass ssref softstart
 xbias vin 0 vref bias_en nb bias
 xpg vin 0 vref pgr pgf nb pg_raw pgood
@@ -307,7 +307,7 @@ xcf2 tr br sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=400
 xcout vout 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=400
 xcvh vh 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16
 xamp vh 0 ref fb vout tl tr gl gr sell sellb selr selrb nb amplifier
-xdiv vout 0 fb pgr pgf t0 t1 t2 t3 en divider
+xdiv vout 0 fb pgr pgf t0 t1 t2 t3 en fbb divider
 cclkg clkg 0 10f
 cpr pgr 0 5f
 cpf pgf 0 5f

@@ -61,7 +61,7 @@ cbv sense injv {cv}
 vinjv injv 0 dc 0 ac 1
 
 * DIVIDER AT CODE 8
-xdiv sense 0 fbd pgr pgf t0 t1 t2 t3 en divider
+xdiv sense 0 fbd pgr pgf t0 t1 t2 t3 en fbbd divider
 rt0 0 t0 1k
 rt1 0 t1 1k
 rt2 0 t2 1k

@@ -6,6 +6,7 @@
 .include ../cir/bias.sp
 .include ../cir/softstart.sp
 .include ../cir/deglitch.sp
+.include ../cir/bleed.sp
 
 .subckt abelift vin vss vout vref clk en trim0 trim1 trim2 trim3 pgood ready
 
@@ -25,7 +26,8 @@ xcvh vh vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16
 
 * CONTROL LOOP
 xamp vh vss ssref fb vout tl tr gl gr sell sellb selr selrb nb amplifier
-xdiv vout vss fb pgr pgf trim0 trim1 trim2 trim3 bias_en divider
+xdiv vout vss fb pgr pgf trim0 trim1 trim2 trim3 bias_en fbb divider
+xbleed vin vss vout fbb ssref nb bleed
 xss vin vss vref fb bias_en ss_run ss_bypass ssref softstart
 xbias vin vss vref bias_en nb bias
 

@@ -1,4 +1,4 @@
-.subckt divider vout vss fb pgr pgf trim0 trim1 trim2 trim3 en
+.subckt divider vout vss fb pgr pgf trim0 trim1 trim2 trim3 en fbb
 
 * UPPER LEG
 xrt1 vout t1 vss sky130_fd_pr__res_high_po w=1 l=89.3    $ 6 x 29.4 k, 176 k from vout to pgf
@@ -13,7 +13,10 @@ xrpf pgf pgr vss sky130_fd_pr__res_high_po w=1 l=4.63    $ 1.88 k, pgf = fb / 0.
 xrpr pgr fb vss sky130_fd_pr__res_high_po w=1 l=4.46     $ 1.83 k, pgr = fb / 0.985
 
 * LOWER LEG
-xrb1 fb b1 vss sky130_fd_pr__res_high_po w=1 l=85.08    $ 4 x 27.9 k, 120 k below fb at code 8 with the trim and switches
+* The top 1.2 k of the leg, 1% of the 120 k below fb, gives the bleed's tap fbb, which crosses the
+* reference when the output is 1% high.
+xrb0 fb fbb vss sky130_fd_pr__res_high_po w=1 l=2.49    $ 1.2 k, 1% of the lower leg at code 8
+xrb1 fbb b1 vss sky130_fd_pr__res_high_po w=1 l=81.42    $ with xrb0 one of 4 x 27.9 k, 120 k below fb at code 8 with the trim and switches
 xrb2 b1 b2 vss sky130_fd_pr__res_high_po w=1 l=85.08
 xrb3 b2 b3 vss sky130_fd_pr__res_high_po w=1 l=85.08
 xrb4 b3 s3 vss sky130_fd_pr__res_high_po w=1 l=85.08

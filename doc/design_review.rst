@@ -251,8 +251,9 @@ Whether a row is met today is shown by ``signoff run`` and by
        its working level, a mirror image of the damping conductance (xmzq)
        so that a high gdfc is pulled back as hard as a low one, and a tail
        boost driven by the output's falling slope.
-     - ``benches/overdrive.sp`` at every corner, rows ``overdrive_min``
-       (lowest output after the load, at least 2.91 V) and
+     - ``benches/overdrive.sp`` at every corner, whose source is stronger
+       than the output bleed and prints the level it held (``held_v``), rows
+       ``overdrive_min`` (lowest output after the load, at least 2.91 V) and
        ``overdrive_recovery`` (within 1% of the settled value in 5 us).
        The lock-up is gone and recovery is met, while the dip misses 2.91 V
        and stays in ``signoff/pending`` with its best figure.
@@ -261,12 +262,15 @@ Whether a row is met today is shown by ``signoff run`` and by
        few microseconds later dipped to 2.02 V at ss_cold.
      - serious
      - The fixes of CM-1. The return is taken after the output has settled
-       at no load, which is the case that the bench holds.
+       at no load, which is the case that the bench holds. After the
+       overshoot the output then sagged to 2.900 V at ss_cold and pgood fell,
+       because n1 had wound down to the first-stage clamp; an output bleed
+       (cir/bleed.sp) sinks about 100 uA from vout while the output is more
+       than 1% high, so the amplifier leaves saturation sooner.
      - ``benches/load_step.sp`` at every corner, after its load step, rows
        ``release_overshoot`` and ``return_undershoot`` (300 mV each), and
-       ``release_pgood`` (no fall of pgood from the release to the return),
-       which misses at ss_cold, where the output sags to 2.900 V after the
-       overshoot, and stands in ``signoff/pending``.
+       ``release_pgood`` (no fall of pgood from the release to the return).
+       The bleed's tap is printed by the divider bench (``bleed_pct``).
    * - CM-3
      - After en low for 1 us at ss_cold the output overshot to 3.14 V
        (``reenable_peak`` 4.60%, ``reenable_error`` 2.44%), because fb

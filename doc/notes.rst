@@ -481,8 +481,48 @@ Output sags and pgood falls after a release to no load
    it needs microseconds to leave saturation. The load-step deck now writes
    pgood out, and the post script prints the lowest output and the falls of
    pgood from the release to the return; row ``release_pgood`` allows none.
-   ``signoff sim`` at ss_cold gave 2.900 V and 1 fall. No fix yet: the row
-   stands in ``signoff/pending`` until the wind-up repair.
+   ``signoff sim`` at ss_cold gave 2.900 V and 1 fall.
+
+   Traced with n1 and the gates written out (``signoff sim`` of the load-step
+   deck at ss_cold, extracted amplifier, commit b06f516): the release lifts
+   the output to 3.144 V, both gates sit near VH, and n1 runs down from its
+   no-load level of 0.98 V to 0.655 V in 2 us, until the first-stage clamp
+   holds it near 0.76 V. When the output passes 3.00 V, 3.3 us after the
+   release, n1 is still 0.22 V below its working level and rises only at
+   about 0.06 V/us, against xmdfc, so the switches stay off for another
+   2.7 us. On the schematic n1 falls only to 0.83 V and the output to
+   2.975 V, so the drawn amplifier deepens the same wind-up.
+
+   Fix, the plan's high-side remedy: an output bleed (cir/bleed.sp). A tap
+   fbb, carved as 1.2 k from the top of the divider's lower leg, crosses the
+   reference when the output is 1.0% high (``bleed_pct`` of the divider
+   bench, 101.0% at all three corners); a comparator in the style of the
+   power-good one switches a sink of 100 nb units from vout while fbb is
+   above ssref. The output returns to 1% high at about 0.2 V/us, so the
+   amplifier is saturated for a fraction of the time. The first cut ran the
+   comparator's pair on one nb unit, so each side carried half the second
+   stage's current; the comparator then tripped 14 mV low at ff_hot (a DC
+   sweep of the block alone), that is at the output's target, and the bleed
+   and the loop oscillated by 35 mV at 0.1 mA with the load-step undershoot
+   up from 161 to 184 mV. With two units in the tail, as in the power-good
+   comparator, the block trips 0.5 mV below the reference at all three
+   corners and sinks 95 to 122 uA. ``signoff sim`` of the load-step deck then
+   gave a lowest output after the release of 2.984, 2.981 and 2.979 V at
+   ss_cold, tt and ff_hot, no fall of pgood, and the other load-step rows
+   within 3 mV of the run without the bleed; ripple 28.9 to 29.5 mV. The
+   no-load input current at tt rose from 253.7 to 256.7 uA.
+
+Overdrive source weaker than the bleed
+   The overdrive bench's 50 uA source, read back from the waveforms of the
+   CI run of b06f516, never held the output at 3.3 V: it took it from 3.00 to
+   3.21 V in the 5 us. With the bleed it would have held the output near
+   1% high, a different and milder case. The source now pushes up to 0.5 mA
+   and stops at 3.3 V, so it is stronger than the bleed, and the deck prints
+   the level held (``held_v``, 3.297 V at every corner). Holding 3.3 V for
+   4.7 us winds the amplifier up further than the old ramp did: ``signoff
+   sim`` gave an overdrive dip to 2.375 V at ss_cold, 2.526 V at tt and
+   2.582 V at ff_hot (2.619, 2.665 and 2.698 V on the old case), with
+   recovery in 1.36 to 1.58 us. The row stays open in ``signoff/pending``.
 
 Amplifier layout
 ----------------

@@ -34,7 +34,7 @@ X138 xal sellb kal vss
 X42 gl sellb gd vh sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5
 X5 gl sellb sky130_fd_pr__cap_mim_m3_1 l=5 w=5
 .ends amplifier
-.subckt divider vout vss fb pgr pgf trim0 trim1 trim2 trim3 en
+.subckt divider vout vss fb pgr pgf trim0 trim1 trim2 trim3 en fbb
 xmt3 s3 trim3 s2 vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5
 xmt2 s2 trim2 s1 vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5
 xmt0 s0 trim0 bot vss sky130_fd_pr__nfet_g5v0d10v5 w=96 l=0.5

@@ -23,7 +23,7 @@ rt2 t2s t2 1k
 rt3 t3s t3 1k
 
 * DEVICES
-xdiv vout 0 fb pgr pgf t0 t1 t2 t3 en divider
+xdiv vout 0 fb pgr pgf t0 t1 t2 t3 en fbb divider
 xbias vin 0 vref en nb bias
 xpg vin 0 vref pgr pgf nb pg_raw pgood
 cfb fb 0 0.1p    $ amplifier input, estimated
@@ -57,9 +57,11 @@ while code < 16
     set vout_code8 = $&level
     let pgr_level = $&const.vref*v(vout)/v(pgr)
     let pgf_level = $&const.vref*v(vout)/v(pgf)
+    let bleed_level = $&const.vref*v(vout)/v(fbb)
     let current = -i(vo)*1e6
     set pgr_level = $&pgr_level
     set pgf_level = $&pgf_level
+    set bleed_level = $&bleed_level
     set idiv_ua = $&current
   end
   if $code_now = 15
@@ -81,12 +83,14 @@ let lsb_min_pct = $lsb_min/$vout_code8*100
 let lsb_max_pct = $lsb_max/$vout_code8*100
 let pgr_pct = $pgr_level/$vout_code8*100
 let pgf_pct = $pgf_level/$vout_code8*100
+let bleed_pct = $bleed_level/$vout_code8*100
 echo "vout_code0 = $vout_code0"
 echo "vout_code8 = $vout_code8"
 echo "vout_code15 = $vout_code15"
 echo "lsb_min_pct = $&lsb_min_pct"
 echo "lsb_max_pct = $&lsb_max_pct"
 echo "pgr_pct = $&pgr_pct"
+echo "bleed_pct = $&bleed_pct"
 echo "pgf_pct = $&pgf_pct"
 echo "idiv_ua = $idiv_ua"
 

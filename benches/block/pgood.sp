@@ -34,10 +34,10 @@ vrip vout vr pulse(-0.03 0.03 0 99.9n 99.9n 0.1n 200n)
 * DEVICES
 * xpg sees the ramp alone and xpgr the ramp with ripple. Each has its own divider and supply.
 xbias vin 0 vref en nb bias
-xdiv vr 0 fb pgr pgf t0 t1 t2 t3 en divider
+xdiv vr 0 fb pgr pgf t0 t1 t2 t3 en fbb divider
 xpg vinpg 0 vref pgr pgf nb pg_raw pgood
 cfb fb 0 0.1p    $ amplifier input, estimated
-xdivr vout 0 fbr pgrr pgfr t0 t1 t2 t3 en divider
+xdivr vout 0 fbr pgrr pgfr t0 t1 t2 t3 en fbbr divider
 xpgr vinpgr 0 vref pgrr pgfr nb pg_ripple pgood
 cfbr fbr 0 0.1p
 
