@@ -19,11 +19,9 @@ IEEE Journal of Solid-State Circuits, vol. 42, no. 6, June 2007.
 
 Unless a paragraph names another run, every figure here comes from the
 ``signoff run signoff/abelift.toml`` of a clean-clone ``.ci/run`` of commit
-db34761; the run of commit 9c2e353, before the row ``release_pgood`` was added,
-gave the same figure for every other row. The plots come from ``make plots``
-and ``make plots-model`` runs at tt and 1.8 V of commit 9c2e353, drawn at
-commit e42152f, which changes no circuit, bench or model (the name in each
-plot's title). The converter's
+95f1c02. The plots come from ``make plots`` and ``make plots-model`` runs at
+tt and 1.8 V of the same commit (the name in each plot's title). The
+converter's
 benches simulate the amplifier from the netlist that Magic extracts from its
 layout (capacitance only) and every other block from its schematic, with
 estimated junction areas and wire loads. The model's figures are marked as the
@@ -52,9 +50,13 @@ Block diagram
               |              +---------+--------+             | divider      |<-- vout
               |              | softstart, bias  |<-- vref     | trim[3:0]    |
               |              +------------------+             +-------+------+
-              |   +------------------+                                | pg taps
+              |   +------------------+                                | pg taps, fbb
               +---| pgood comparator |<-------------------------------+
-                  +------------------+
+                  +------------------+                                |
+                                                    +-----------------v----+
+                                       vout sink <--| output bleed         |<-- ssref
+                                                    | on above 1% high     |
+                                                    +----------------------+
 
 en reaches the clock generator and the sequencer through a deglitch filter.
 
@@ -81,6 +83,11 @@ Pins
      - output
      - 3.00 V, 0 to 1 mA
      - Regulated output with 500 pF on chip. No external capacitor is needed.
+       While the output stands more than 1.0% above its target (after a load
+       release, or held up from outside), an on-chip bleed sinks 95 to
+       122 uA from it (a DC sweep of the bleed block alone at the three
+       corners, schematic; design notes, "Output sags and pgood falls after
+       a release to no load"); it is off at target and in power-down.
    * - vref
      - input
      - 1.2 V
@@ -212,9 +219,10 @@ The production trim chooses one code at 27 C and 1.8 V with 1 mA of load, the
 code nearest 3.00 V, and that code is held over temperature and supply. The
 untrimmed output error, which the trim takes out, is reported and not bound.
 The trim run reads the output at code 8 with the corner's process and
-passives and the mismatch draw of the die: -0.014% at tt, -0.001% at ss_cold
-and -0.047% at ff_hot, and -0.189 to +0.217% over the 6 fixed-seed mismatch
-samples at tt. Every one of these dice took code 8. A code moves the output
+passives and the mismatch draw of the die: -0.014% at tt, +0.001% at ss_cold
+and -0.050% at ff_hot, and -0.138 to +0.263% over the 6 fixed-seed mismatch
+samples of the regulation bench at tt. Every one of these dice took code 8
+except sample 5 (+0.263%), which took code 7. A code moves the output
 by 0.45 to 0.58% (the divider's block bench; rows ``trim_step_min`` and
 ``trim_step_max`` below), so the trimmed output is within about 0.3% of
 3.00 V at 27 C before the loop's own error.
@@ -232,29 +240,27 @@ extraction.
 
 .. include:: datasheet_rows.rst
 
-Three figures miss their limit:
+Two figures miss their limit:
 
-* ``overdrive_min``: after 5 us of a 50 uA source holding the output at
-  3.3 V at no load, a 1 mA load pulls the output to 2.619 V at ss_cold
-  (2.665 V at tt, 2.698 V at ff_hot) against 2.91 V, and it is back within 1%
-  in 1.58 us. The first stage cannot act until the load has pulled the output
-  back to 3.0 V, and its first node must then rise about 0.5 V from below its
-  no-load level. A system that back-drives vout should expect this dip.
+* ``overdrive_min``: after a bench source, stronger than the output bleed,
+  has held the output at 3.297 V at every corner for about 4.7 us at no
+  load, a 1 mA load that comes 1 us later pulls the output to 2.375 V at ss_cold (2.526 V at tt,
+  2.582 V at ff_hot) against 2.91 V, and it is back within 1% in 1.58 us.
+  The first stage cannot act until the load has pulled the output back to
+  3.0 V, and its first node must then rise from the first-stage clamp to its
+  working level. A system that back-drives vout should expect this dip.
 * The ripple at 1 mA at the crossing of ss transistors, 1.7 V and -20 C with
   low passives, with a clock of 40% duty: 40.20 mV against 40 mV (39.28 mV at
   60% duty), from ``make duty`` on commit 899ba79, outside CI. At tt, ss_cold
-  and ff_hot the ripple is at most 31.99 mV over 40 to 60% duty.
-* ``release_pgood``: after a release from 1 mA to no load the output
-  overshoots (at most 176.8 mV, row ``release_overshoot``) and then, as the
-  amplifier comes out of saturation, sags below target at no load: to
-  2.900 V at ss_cold about 6 us after the release (2.906 V at tt, 2.921 V at
-  ff_hot, read from the load-step waveforms of the same CI run), and at
-  ss_cold pgood falls for 2.25 us (one more run of that deck with pgood
-  written out). The row, added after that run, counts pgood's falls from the
-  release to the return and allows none: 1 fall at ss_cold and none at tt and ff_hot
-  (``signoff sim`` of the load-step bench at each corner, and the CI run). A system should not
-  treat a pgood fall right after a large load release as a fault of the
-  rail.
+  and ff_hot the ripple is at most 31.99 mV over 40 to 60% duty. Those runs
+  came before the output bleed and have not been repeated with it.
+
+After a release from 1 mA to no load the output overshoots (row
+``release_overshoot``) and, while it stands more than 1% high, the bleed takes
+it back at about 0.2 V/us, so the amplifier is saturated for a shorter time.
+The lowest output at no load until the return is 2.979 V (ff_hot; 2.981 V at
+tt and 2.984 V at ss_cold), and pgood stays high (row ``release_pgood``). Without the bleed the output sagged to 2.900 V at ss_cold after the overshoot and pgood fell
+(design notes, "Output sags and pgood falls after a release to no load").
 
 Line regulation, load regulation and the output error against load
 ----------------------------------------------------------------------
@@ -276,24 +282,24 @@ From the regulation bench (output after trim, mean over 1 us, at no load from
      - 2.9987 V
      - 3.0006 V
    * - ss_cold
-     - 3.0018 V
+     - 3.0019 V
      - 3.0031 V
      - 2.9997 V
-     - 3.0013 V
+     - 3.0012 V
    * - ff_hot
-     - 2.9999 V
-     - 3.0019 V
+     - 3.0000 V
+     - 3.0020 V
      - 2.9972 V
      - 2.9995 V
 
-Line regulation is therefore 1.3 to 2.3 mV from 1.7 to 1.95 V (at most
-9.2 mV/V), and load regulation 1.8 to 2.8 mV from 0 to 1 mA (at most 2.8 mV/mA,
+Line regulation is therefore 1.2 to 2.3 mV from 1.7 to 1.95 V (at most
+9.2 mV/V), and load regulation 1.9 to 2.7 mV from 0 to 1 mA (at most 2.7 mV/mA,
 ff_hot at 1.7 V). On the 6 fixed-seed mismatch samples at tt and 1.8 V the
-output is 2.9959 to 3.0081 V at no load and 2.9944 to 3.0066 V at 1 mA.
+output is 2.9950 to 3.0051 V at no load and 2.9935 to 3.0021 V at 1 mA.
 
 The model predicts the output error from the divider's ratio and trim step,
-the reference error and the held amplifier's offset and DC loop gain (250 to
-510 over the corners and loads), and the ripple from the handover, the late-phase droop and the
+the reference error and the held amplifier's offset and DC loop gain (249 to
+509 over the corners and loads), and the ripple from the handover, the late-phase droop and the
 step between the halves, each from block runs at the corner:
 
 .. list-table::
@@ -325,8 +331,8 @@ step between the halves, each from block runs at the corner:
      - 11.6 mV
      - 27.7 mV
 
-Against the model bench's own transistor run at 1 mA (29.2, 29.2 and
-30.1 mV), the model's ripple is 7.9, 0.7 and 7.9% low at tt, ss_cold and
+Against the model bench's own transistor run at 1 mA (28.9, 29.1 and
+29.9 mV), the model's ripple is 6.9, 0.3 and 7.3% low at tt, ss_cold and
 ff_hot (row ``model_ripple``, limit 20%). The plot below shows the
 transistor figures at 0 and 1 mA with the model's four points.
 
@@ -350,8 +356,8 @@ corner.
 
 The load-step deck steps the load from 0.1 to 1 mA in 100 ns, releases it to
 no load 7 us later and brings it back to 1 mA after 10 us at no load. Worst
-over the corners: 161.4 mV of undershoot on the step (ff_hot), back within 1%
-in 1.17 us (ss_cold), 176.8 mV of overshoot on the release and 203.7 mV of
+over the corners: 161.3 mV of undershoot on the step (ff_hot), back within 1%
+in 1.17 us (ss_cold), 165.8 mV of overshoot on the release and 204.9 mV of
 undershoot on the return (both ff_hot).
 
 .. image:: load_step.png

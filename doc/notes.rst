@@ -464,6 +464,16 @@ CI still over its CPU budget
    took 5.0 and 5.1, and 4.7 and 4.9 minutes from their folders' file times
    in the CI run of 8af03a4.
 
+   The clean-clone runs of db34761 and b06f516, which add no simulated time,
+   then took 237.4 and 258.5 CPU minutes on the machine of that session,
+   where the same re-enable run had taken 322 s in one CI run and 598 s in
+   another. On the next session's machine the run of b06f516 took 131.1 CPU
+   minutes (17 min 59 s), and the run of 95f1c02, with the output bleed and
+   the stiffer overdrive source, 140.9 (19 min 9 s). By the folders' file
+   times in that run the overdrive runs took 12.4 minutes together against
+   7.0 before, because the source now holds the output at 3.3 V through a
+   10 mV compliance.
+
 Output sags and pgood falls after a release to no load
    The load-step plot of the merged deck (``make plots``, tt) shows what the
    release rows do not measure: after the 1 mA to 0 release the output

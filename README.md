@@ -35,17 +35,20 @@ en  --> | clockgen        |------------------>| doubler           |--+  500 pF
            |              +---------+--------+             | divider      |<-- vout
            |              | softstart, bias  |<-- vref     | trim[3:0]    |
            |              +------------------+             +-------+------+
-           |   +------------------+                                | pg taps
+           |   +------------------+                                | pg taps, fbb
            +---| pgood comparator |<-------------------------------+
-               +------------------+
+               +------------------+                                |
+                                                 +-----------------v----+
+                                    vout sink <--| output bleed         |<-- ssref
+                                                 | on above 1% high     |
+                                                 +----------------------+
 ```
 
 ## Results
 
 Every figure below comes from the `signoff run signoff/abelift.toml` of a
-clean-clone `.ci/run` of commit db34761, whose last line is SIGNOFF OPEN: every
-row is met except `overdrive_min` and `release_pgood`, which `signoff/pending`
-lists. The amplifier
+clean-clone `.ci/run` of commit 95f1c02, whose last line is SIGNOFF OPEN: every
+row is met except `overdrive_min`, which `signoff/pending` lists. The amplifier
 is simulated from the netlist that Magic extracts from its layout (capacitance
 only); the other blocks are simulated from their SPICE netlists, with estimated
 junction areas and wire loads. The last column names the amplifier's source:
@@ -58,31 +61,31 @@ trim code is found at 27 C and 1.8 V for each die and held. The datasheet
 
 | row | limit | worst | where | amplifier |
 |---|---|---|---|---|
-| output at 1 mA after wake-up (function) | 2.91 to 3.09 V | 2.9995 V | ff_hot | extracted |
+| output at 1 mA after wake-up (function) | 2.91 to 3.09 V | 2.9996 V | ff_hot | extracted |
 | output after trim, no load, 1.7 and 1.95 V | 2.91 to 3.09 V | 3.0031 V | ss_cold, 1.95 V | extracted |
 | output after trim, 1 mA, 1.7 and 1.95 V | 2.91 to 3.09 V | 2.9972 V | ff_hot, 1.7 V | extracted |
-| output after trim, 1 mA, 6 mismatch samples | 2.91 to 3.09 V | 3.0066 V | tt sample 5 | extracted |
-| ripple at 1 mA | 40 mV p-p | 29.7 mV | ff_hot | extracted |
-| undershoot, 0.1 to 1 mA in 100 ns | 300 mV | 161.4 mV | ff_hot | extracted |
+| output after trim, 1 mA, 6 mismatch samples | 2.91 to 3.09 V | 2.9935 V | tt sample 5 | extracted |
+| ripple at 1 mA | 40 mV p-p | 29.5 mV | ff_hot | extracted |
+| undershoot, 0.1 to 1 mA in 100 ns | 300 mV | 161.3 mV | ff_hot | extracted |
 | recovery to within 1% | 5 us (stretch 2 us) | 1.17 us | ss_cold | extracted |
-| ripple at 1 mA, 6 mismatch samples (own row) | 40 mV p-p | 37.1 mV | tt sample 3 | extracted |
+| ripple at 1 mA, 6 mismatch samples (own row) | 40 mV p-p | 36.1 mV | tt sample 3 | extracted |
 | phase margin, held phase, 0 and 1 mA | 45 deg | 53.8 deg | ff_hot, 1 mA | extracted |
 | phase margin at 0.1 mA (own row) | 45 deg | 55.9 deg | ff_hot | extracted |
 | enable to power-good into 3 kohm | 20 us | 14.66 us | ss_cold | extracted |
-| output error after power-good | 2% | 0.68% (0.96% on mismatch samples) | ss_cold (tt sample 3) | extracted |
-| power-down input current, with the sequencer's gate-level cells | 2 uA | 0.0288 uA | ff_hot | extracted |
-| no-load input current | 500 uA | 253.7 uA | tt | extracted |
-| efficiency at 1.8 V, 1 mA (stretch) | 70% | 72.1% | tt | extracted |
-| model against transistors, ripple at 1 mA | 20% | 7.9% | ff_hot | extracted |
-| amplifier offset at fb, 6 samples a corner (own row) | 6 mV | 3.92 mV | tt sample 1 | extracted |
-| amplifier offset at no load and 1.95 V, 30 samples a corner (own row) | 6 mV | 4.62 mV | tt sample 1 | extracted |
-| re-enable after en low for 0.3 us, then 1 us, in one run (own rows) | 2% error, 3% peak | 0.097% and 0.107% | ss_cold, ff_hot | extracted |
+| output error after power-good | 2% | 0.68% (0.89% on mismatch samples) | ss_cold (tt sample 3) | extracted |
+| power-down input current, with the sequencer's gate-level cells | 2 uA | 0.0292 uA | ff_hot | extracted |
+| no-load input current | 500 uA | 256.7 uA | tt | extracted |
+| efficiency at 1.8 V, 1 mA (stretch) | 70% | 72.0% | tt | extracted |
+| model against transistors, ripple at 1 mA | 20% | 7.3% | ff_hot | extracted |
+| amplifier offset at fb, 6 samples a corner (own row) | 6 mV | -2.87 mV | tt sample 3 | extracted |
+| amplifier offset at no load and 1.95 V, 30 samples a corner (own row) | 6 mV | 4.47 mV | tt sample 15 | extracted |
+| re-enable after en low for 0.3 us, then 1 us, in one run (own rows) | 2% error, 3% peak | 0.102% and 0.099% | ss_cold, ff_hot | extracted |
 | 40 ns low pulse on en in READY at 1 mA (own rows) | 1% output, no fall of pgood or ready | 0.67%, none | ss_cold | extracted |
 | en filter: longest low pulse ignored, shortest that acts (own rows) | 50 ns, 200 ns | 72.5 ns, 133.4 ns | ff_hot, ss_cold | none |
-| lowest output after an overdrive at no load, then 1 mA (own row) | 2.91 V | 2.619 V, missed | ss_cold | extracted |
+| lowest output under 1 mA after a bench source held it at 3.3 V at no load (own row) | 2.91 V | 2.375 V, missed | ss_cold | extracted |
 | recovery after that overdrive (own row) | 5 us | 1.58 us | ss_cold | extracted |
-| overshoot of a 1 mA to 0 release, undershoot of the return, after the load step (own rows) | 300 mV | 176.8 mV, 203.7 mV | ff_hot | extracted |
-| falls of pgood at no load after that release, until the return (own row) | 0 | 1, missed (the output sags to 2.900 V) | ss_cold | extracted |
+| overshoot of a 1 mA to 0 release, undershoot of the return, after the load step (own rows) | 300 mV | 165.8 mV, 204.9 mV | ff_hot | extracted |
+| falls of pgood at no load after that release, until the return (own row) | 0 | 0 (lowest output 2.979 V) | ff_hot | extracted |
 | doubler deficit and headroom at duty 0.4 to 0.6 (own rows) | 20 mV, 130 mV | 3.7 mV, 184.5 mV | ss_cold, duty 0.6 | none |
 | sequencer bench failures (wake-up counts, en low in each state, en back within a clock, clock stopped in READY, pg_raw high from BIAS, pg_raw chatter) | 0 | 0 | Verilator | none |
 | unknown outputs after reset | 0 | 0 | Icarus | none |
@@ -103,11 +106,13 @@ undershoot from 173 to 218 mV, all worst over the corners.
 
 Rows of the specification that are not met are listed in `signoff/pending`,
 which CI prints, as are the misses of the runs outside CI. That `.ci/run`
-took 31 min 21 s on 8 cores and 237.4 CPU minutes of user time, over the
-budget of 200. The same benches took 176.1 CPU minutes in the run of 9c2e353
-and 156.8 in the run of dcfa91b (20 min 50 s); the run of db34761 adds no
-simulated time, but the same re-enable run took 598 s in it against 322 s in
-the run of dcfa91b, so this machine's speed varied by that much between runs.
+took 19 min 9 s on 8 cores and 140.9 CPU minutes of user time, against the
+budget of 200. On the same machine the run of b06f516, before the output bleed,
+took 17 min 59 s and 131.1 CPU minutes; the bleed's overdrive source, stiffer
+than the old one, makes the overdrive runs about 1.8 times as long. On another
+machine the run of b06f516 had taken 258.5 CPU minutes, and the same re-enable
+run has taken 322 s in one run and 598 s in another, so a slower machine can
+put the same benches over the budget.
 
 ## Layout
 
@@ -117,7 +122,7 @@ deck and Magic, matches it to `cir/amplifier.sp` with netgen and extracts its
 capacitance, and every whole-circuit bench and the stability bench simulate the
 extracted netlist. On the drawn layout and its extraction, the
 `signoff run signoff/amplifier.toml` of the clean-clone `.ci/run` of commit
-db34761 gives an area of 56,041 um2 (193.5 x 289.6 um), no DRC violation, an
+95f1c02 gives an area of 56,041 um2 (193.5 x 289.6 um), no DRC violation, an
 LVS match and a phase margin of 53.8 deg (SIGNOFF PASS); the wiring
 capacitance, 2,441 fF, is from the run of commit c9631cc. The floorplan, matching and results are in `doc/layout.rst`, and the
 failures met while drawing it in `doc/notes.rst`.
