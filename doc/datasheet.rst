@@ -240,7 +240,7 @@ extraction.
 
 .. include:: datasheet_rows.rst
 
-Two figures miss their limit:
+One figure misses its limit:
 
 * ``overdrive_min``: after a bench source, stronger than the output bleed,
   has held the output at 3.297 V at every corner for about 4.7 us at no
@@ -249,11 +249,12 @@ Two figures miss their limit:
   The first stage cannot act until the load has pulled the output back to
   3.0 V, and its first node must then rise from the first-stage clamp to its
   working level. A system that back-drives vout should expect this dip.
-* The ripple at 1 mA at the crossing of ss transistors, 1.7 V and -20 C with
-  low passives, with a clock of 40% duty: 40.20 mV against 40 mV (39.28 mV at
-  60% duty), from ``make duty`` on commit 899ba79, outside CI. At tt, ss_cold
-  and ff_hot the ripple is at most 31.99 mV over 40 to 60% duty. Those runs
-  came before the output bleed and have not been repeated with it.
+
+Over a clock duty of 40 to 60% (``make duty`` on commit aca4cd0, the circuit
+of 95f1c02, outside CI) the ripple at 1 mA is at most 31.66 mV at tt, ss_cold
+and ff_hot, and 39.57 mV at the crossing of ss transistors, 1.7 V and -20 C
+with low passives, against 40 mV. The trimmed output stays within 2.9962 to
+3.0031 V at 0 and 1 mA over the same runs.
 
 After a release from 1 mA to no load the output overshoots (row
 ``release_overshoot``) and, while it stands more than 1% high, the bleed takes

@@ -204,9 +204,10 @@ Whether a row is met today is shown by ``signoff run`` and by
        the trimmed output at duty 0.4 and 0.6 at tt, ss_cold, ff_hot and
        ss_cold_low, outside CI. Before the correction the ripple was 39.5 and
        39.4 mV at ss_cold and 54.0 and 52.2 mV at ss_cold_low with the
-       extracted amplifier. With it the ripple is at most 32.0 mV at the three
-       corners, and 40.2 and 39.3 mV at ss_cold_low against 40 mV, a miss
-       listed in ``signoff/pending``.
+       extracted amplifier. With it the ripple was at most 32.0 mV at the
+       three corners, and 40.2 and 39.3 mV at ss_cold_low against 40 mV. On
+       the circuit of 95f1c02 it is at most 31.7 mV at the three corners and
+       39.6 and 38.7 mV at ss_cold_low, so every case holds.
    * - DR2-4
      - With the extracted amplifier, the model, the flow and the faults, CI
        would pass the 30 minutes that it aims at.

@@ -470,9 +470,9 @@ CI still over its CPU budget
    another. On the next session's machine the run of b06f516 took 131.1 CPU
    minutes (17 min 59 s), and the run of 95f1c02, with the output bleed and
    the stiffer overdrive source, 140.9 (19 min 9 s). By the folders' file
-   times in that run the overdrive runs took 12.4 minutes together against
-   7.0 before, because the source now holds the output at 3.3 V through a
-   10 mV compliance.
+   times the sign-off's bench runs, one thread each, summed to 131.9 minutes
+   in the first and 141.0 in the second (overdrive 11.3 and 12.4, re-enable
+   14.8 and 16.4, regulation 35.7 and 39.1).
 
 Output sags and pgood falls after a release to no load
    The load-step plot of the merged deck (``make plots``, tt) shows what the
@@ -758,6 +758,18 @@ Duty range with the duty correction
    regulation bench at tt and ss_cold. The output after trim there was 3.0008
    to 3.0031 V at no load and 2.9985 to 3.0012 V at 1 mA, with 3.86 to 5.09 mV
    of ripple at no load.
+
+Duty range with the output bleed
+   ``make duty`` ran again on commit aca4cd0, which carries the circuit of
+   95f1c02 with the output bleed. Ripple at 1 mA, duty 0.4 and 0.6: 29.86 and
+   28.56 mV at tt, 29.22 and 29.32 mV at ss_cold, 31.66 and 28.74 mV at
+   ff_hot, and 39.57 and 38.74 mV at ss_cold_low, so every case now holds
+   40 mV. Output after trim at 1.7 and 1.95 V: 2.99780 to 3.00310 V at no
+   load and 2.99617 to 3.00122 V at 1 mA, with 3.08 to 4.90 mV of ripple at
+   no load. Code 8 in every run. The bleed stays off throughout the ripple
+   run at ss_cold_low and duty 0.4 (the same bench run once more with the
+   bleed's nodes written out), so it does not clip the ripple. The change
+   from 40.20 mV on 899ba79 was not traced to one commit.
 
 Thirty mismatch samples
    ``make mismatch`` ran the regulation and startup benches on 30 fixed-seed

@@ -108,8 +108,7 @@ Rows of the specification that are not met are listed in `signoff/pending`,
 which CI prints, as are the misses of the runs outside CI. That `.ci/run`
 took 19 min 9 s on 8 cores and 140.9 CPU minutes of user time, against the
 budget of 200. On the same machine the run of b06f516, before the output bleed,
-took 17 min 59 s and 131.1 CPU minutes; the bleed's overdrive source, stiffer
-than the old one, makes the overdrive runs about 1.8 times as long. On another
+took 17 min 59 s and 131.1 CPU minutes. On another
 machine the run of b06f516 had taken 258.5 CPU minutes, and the same re-enable
 run has taken 322 s in one run and 598 s in another, so a slower machine can
 put the same benches over the budget.
@@ -250,6 +249,8 @@ the same circuit, with the clock generator's duty correction. The design notes
 | `make duty`, ripple, commit 47e3db7 | ripple at 1 mA, duty 0.4 and 0.6 | 40 mV | 37.36 and 37.71 mV at ss_cold; 44.08 and 44.33 mV at ss_cold_low, missed |
 | `make duty`, ripple, commit c9631cc | ripple at 1 mA, duty 0.4 and 0.6 | 40 mV | 39.54 and 39.39 mV at ss_cold; 53.95 and 52.19 mV at ss_cold_low, missed |
 | `make duty`, ripple, commit 899ba79 | ripple at 1 mA, duty 0.4 and 0.6 | 40 mV | 30.19 and 28.73 mV at tt; 29.46 and 29.47 mV at ss_cold; 31.99 and 28.79 mV at ff_hot; 40.20 mV (missed) and 39.28 mV at ss_cold_low |
+| `make duty`, ripple, commit aca4cd0 (the circuit of 95f1c02, with the output bleed) | ripple at 1 mA, duty 0.4 and 0.6 | 40 mV | 29.86 and 28.56 mV at tt; 29.22 and 29.32 mV at ss_cold; 31.66 and 28.74 mV at ff_hot; 39.57 and 38.74 mV at ss_cold_low |
+| `make duty`, regulation, commit aca4cd0 | output after trim at no load and 1 mA, 1.7 and 1.95 V, duty 0.4 and 0.6 | 2.91 to 3.09 V | 2.99780 to 3.00310 V at no load, 2.99617 to 3.00122 V at 1 mA (ss_cold_low lowest), with 3.08 to 4.90 mV of ripple at no load |
 | `make duty`, regulation, commit c48c2ab | output after trim at no load and 1 mA, 1.7 and 1.95 V, duty 0.4 and 0.6 | 2.91 to 3.09 V | 2.99801 to 3.00326 V at no load, 2.99638 to 3.00126 V at 1 mA (ss_cold_low lowest), with 3.06 to 4.81 mV of ripple at no load |
 | `make model-fault`, model bench at tt, extracted amplifier (commit c18250a) | model's trim steps and code, error at 0 and 1 mA: without and with the trim-segment fault | steps 0.4 to 0.6% | 0.452 to 0.577%, code 8, +0.073 and +0.016%; -0.031 to 1.104%, code 9, +0.054 and -0.003% |
 
