@@ -171,7 +171,9 @@ plots-model: all
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out $(PLOTS)/model | tee $(PLOTS)/model.log
 	python3 doc/plots.py --runs $(PLOTS)/runs --model $(PLOTS)/model
 
+# the input pair's couplings, read from the extraction that the sign-off leaves
 test: all unit signoff
+	python3 tests/test_input_couplings.py
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -452,15 +452,19 @@ GAP = "gap"
 LEFT = {right: left for left, right in RIGHT.items()}
 
 
-def separated(nets):
+def separated(nets, shield=None):
     """The nets in track order: the inputs first, then no two signals side by side. A quiet net
     goes between two signals where one is left, and an empty track elsewhere, because the two
     gate lines, the two selects and the two cascode nodes coupled by 25 to 40 fF as neighbours.
-    A grounded shield in place of the gap loaded n1 and the kicked nodes too much."""
+    A grounded shield in place of the gap loaded n1 and the kicked nodes too much. Given a
+    shield net, the inputs lie between two of its tracks, so each sees the other input on one
+    side and the shield on the other."""
     inputs = [net for net in ("inn", "inp") if net in nets]
-    pool = [net for net in QUIET if net in nets]
+    pool = [net for net in QUIET if net in nets and net != shield]
     order = list(inputs)
-    for net in sorted(set(nets) - set(inputs) - set(pool)):
+    if shield in nets:
+        order = [shield] + inputs + [shield] if inputs else [shield]
+    for net in sorted(set(nets) - set(inputs) - set(pool) - {shield}):
         if order and order[-1] not in QUIET and order[-1] != GAP:
             order.append(pool.pop(0) if pool else GAP)
         order.append(net)
@@ -469,11 +473,16 @@ def separated(nets):
 
 def channel_after(d, row_top):
     """Tracks for the row just drawn, above its top. Returns the next row's bottom. A net of the
-    left half and its twin on the right share a track height, so each sees the same neighbours."""
+    left half and its twin on the right share a track height, so each sees the same neighbours.
+    A net may have more than one track, and its pins rise to the lowest."""
     pins = d.pins[d.row_start:]
-    order = separated({LEFT.get(pin[0], pin[0]) for pin in pins})
+    nets = {LEFT.get(pin[0], pin[0]) for pin in pins}
+    order = separated(nets, shield="tail" if {"inp", "inn"} <= nets else None)
     bottom = row_top + 1.5
-    tracks = {net: bottom + index * TRACK_PITCH for index, net in enumerate(order) if net != GAP}
+    tracks = {}
+    for index, net in enumerate(order):
+        if net != GAP:
+            tracks.setdefault(net, []).append(bottom + index * TRACK_PITCH)
     CHANNELS.append((pins, tracks))
     return bottom + len(order) * TRACK_PITCH + 1.5
 
@@ -487,7 +496,7 @@ def route(d):
     spread = {}
     for pins, tracks in CHANNELS:
         for net in {pin[0] for pin in pins}:
-            spread.setdefault(net, []).append(tracks[LEFT.get(net, net)])
+            spread.setdefault(net, []).extend(tracks[LEFT.get(net, net)])
     xs = [pin[1] for pin in d.pins]
     edge = min(min(xs), 2 * CENTRE - max(xs)) - 3.0
     spined = {LEFT.get(net, net) for net in spread if len(spread[net]) > 1 or net in PORTS}
@@ -504,7 +513,7 @@ def route(d):
     for pins, tracks in CHANNELS:
         at = {}
         for net, x, y, layer in pins:
-            track = tracks[LEFT.get(net, net)]
+            track = tracks[LEFT.get(net, net)][0]
             if layer == "met1":
                 d.square(VIA1, x, y, 0.15)
                 d.box(MET2, x - STUB / 2, y - 0.16, x + STUB / 2, track + 0.185)
@@ -513,13 +522,13 @@ def route(d):
             d.square(VIA2, x, track, 0.2)
             at.setdefault(net, []).append(x)
         for net, places in at.items():
-            track = tracks[LEFT.get(net, net)]
             ends = places + spines.get(net, [])
             if net not in RIGHT and net not in LEFT:
                 ends += [2 * CENTRE - x for x in ends]
-            for x in spines.get(net, []):
-                d.square(VIA2, x, track, 0.2)
-            d.box(MET3, min(ends) - 0.2, track - 0.2, max(ends) + 0.2, track + 0.2)
+            for track in tracks[LEFT.get(net, net)]:
+                for x in spines.get(net, []):
+                    d.square(VIA2, x, track, 0.2)
+                d.box(MET3, min(ends) - 0.2, track - 0.2, max(ends) + 0.2, track + 0.2)
 
     for net, places in spines.items():
         low, high = min(spread[net]) - 0.185, max(spread[net]) + 0.185
