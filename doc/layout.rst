@@ -58,6 +58,9 @@ Matching
   track height in each channel and mirrored spines, and a net of both halves gets a spine
   on each side, so the gate lines gl and gr see the same neighbours. No two signal tracks
   are neighbours: a quiet net or an empty track lies between them.
+* The two inputs run side by side in the channel above the pair, between two tail tracks,
+  so each has the other input on one side and tail on the other. The pins rise to the
+  lower tail track, and the upper one is joined to it at the tail spines only.
 * Each MIM capacitor has its met3 bottom plate on its lower-impedance node (vout, the
   selects, vh, gdfc), so n1, the cascode nodes and the kicked nodes carry only the top
   plate.
@@ -68,11 +71,64 @@ two fingers), which LVS merges to the same total width. Where the layout splits 
 into units (the input pair, the window and pulse resistors), the schematic repeats the
 unit.
 
+Input couplings
+~~~~~~~~~~~~~~~
+
+An input's coupling to a net is the sum of the capacitors between the two in Magic's
+extraction. Each coupling of inp must match its twin on inn within 10 % of the larger or
+1 fF, whichever is larger. The twin of inp's coupling to its own drain d1 is inn's to n1,
+and the other drains pair the same way. ``tests/test_input_couplings.py`` checks this on
+the sign-off's extraction in ``make test``.
+
+Before the change, inn had the row below it and inp had tail above it, so inp took more
+than twice the coupling to tail and inn more than twice that to vss. The table gives the
+couplings in fF from the extracted layout of two runs of ``signoff run
+signoff/amplifier.toml``, of commit 95f1c02 (before) and of commit db75bdb (between the
+tail tracks).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling to
+     - inp, before
+     - inn, before
+     - inp, after
+     - inn, after
+   * - tail
+     - 23.50
+     - 10.12
+     - 23.49
+     - 23.27
+   * - vss
+     - 2.98
+     - 7.01
+     - 3.16
+     - 2.77
+   * - the other input
+     - 15.41
+     - 15.41
+     - 14.90
+     - 14.90
+   * - own drain (d1 for inp, n1 for inn)
+     - 4.75
+     - 4.55
+     - 5.02
+     - 4.76
+   * - other drain (n1 for inp, d1 for inn)
+     - 0.23
+     - 0.26
+     - 0.27
+     - 0.22
+
+The second tail track adds 0.8 um to the block's height. It raises tail's wiring
+capacitance from 212 to 230 fF (13 fF of it to inn and 4 fF to vss). Of the other nets,
+n1 gains 0.7 fF, d1 0.9 fF and vss 1.3 fF, and none moves by more.
+
 Results
 -------
 
 The figures below come from the drawn layout and its extracted netlist, in the
-``signoff run signoff/amplifier.toml`` of the clean-clone CI run of commit c9631cc.
+``signoff run signoff/amplifier.toml`` of commit db75bdb.
 
 .. list-table::
    :header-rows: 1
@@ -80,16 +136,18 @@ The figures below come from the drawn layout and its extracted netlist, in the
    * - Figure
      - Value
    * - area (signoff, bounding box)
-     - 56,041 um2 (193.5 x 289.6 um)
+     - 56,196 um2 (193.5 x 290.4 um)
    * - DRC (KLayout deck and Magic), LVS
      - no violation, 117 devices and 14 ports match
    * - extracted wiring capacitance (Magic, capacitance only)
-     - 2,441 fF over 539 capacitors
+     - 2,457 fF over 552 capacitors
    * - phase margin of the held loop, phase 1 and 2, 0 and 1 mA, worst
-     - 53.8 deg at ff_hot, 1 mA (66.9 deg on the schematic)
+     - 53.7 deg at ff_hot, 1 mA
    * - planted fault ``input_pair_slip``
      - caught by LVS
 
-The extracted converter takes 4.9 s of CPU per simulated microsecond, against 4.1 s with
-the amplifier's schematic. Both figures come from the ripple deck at tt (33 us simulated,
-one ngspice thread, idle machine), run alone under ``/usr/bin/time``.
+On the schematic the worst phase margin was 66.9 deg, in the clean-clone CI run of commit
+c9631cc. The extracted converter takes 4.9 s of CPU per simulated microsecond, against
+4.1 s with the amplifier's schematic. The two CPU times come from the ripple deck at tt
+(33 us simulated, one ngspice thread, idle machine), run alone under ``/usr/bin/time`` on
+the layout of commit c9631cc, which had one track fewer.
