@@ -171,9 +171,11 @@ plots-model: all
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out $(PLOTS)/model | tee $(PLOTS)/model.log
 	python3 doc/plots.py --runs $(PLOTS)/runs --model $(PLOTS)/model
 
-# the input pair's couplings, read from the extraction that the sign-off leaves
+# the input pair's couplings, read from the extraction that the sign-off leaves, and the line and
+# load regulation from the sign-off's output runs
 test: all unit signoff
 	python3 tests/test_input_couplings.py
+	python3 -m abelift.regulation --values build/signoff/abelift/spec/values.csv
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

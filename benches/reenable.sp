@@ -1,4 +1,4 @@
-abelift re-enable after a short power-down at no load
+abelift re-enable after a short power-down at no load, then a restart at 1 mA
 
 .include ../cir/sequencer.sp
 .include fixture.inc
@@ -7,10 +7,14 @@ abelift re-enable after a short power-down at no load
 * High from 0.2 us, low at 20 us for 0.3 us, high again, and low at 40 us for 1 us, once the
 * first re-enable has reached ready (about 17 us after en returns) and the output has settled.
 * Off-times of 50 to 200 ns fall inside the en filter's band, where either outcome is allowed,
-* so the rows take 0.3 and 1 us. Each power-down is judged until the next one starts.
+* so the rows take 0.3 and 1 us. Each power-down is judged until the next one starts, the second
+* until 60 us. Then a 1 mA load comes at 60 us, and en is low for 0.3 us at 64 us, which the
+* filter accepts: the load drains the rail until the pump restarts, and the restart is timed.
 ven ens 0 pwl(0 0 0.2u 0 0.201u {vsup} 20u {vsup} 20.001u 0 20.3u 0 20.301u {vsup}
-+ 40u {vsup} 40.001u 0 41u 0 41.001u {vsup})
++ 40u {vsup} 40.001u 0 41u 0 41.001u {vsup} 64u {vsup} 64.001u 0 64.3u 0 64.301u {vsup})
 ren ens en 1k
+bload vout vl i=vsel*1m*min(1, max(0, (time-60u)/100n))*compliance(v(vout))
+vload vl 0 0
 
 * peak_pct, error_pct and the highest output in BIAS and in SOFTSTART are taken from waves.txt
 * by the post script.
@@ -20,8 +24,8 @@ ren ens en 1k
 set num_threads=1
 alterparam vsel = 1
 reset
-save v(vout) v(vin) v(ready) v(pgood) v(en) v(xdut.fb) v(xdut.ssref) v(xdut.bias_en) v(xdut.ss_run)
-tran 1n 60u 0 2n
+save v(vout) v(vin) v(ready) v(pgood) v(en) v(xdut.fb) v(xdut.ssref) v(xdut.bias_en) v(xdut.ss_run) v(xdut.bl) i(vload)
+tran 1n 84u 0 2n
 meas tran tback when v(en)=0.8 rise=2
 meas tran tpg when v(pgood)=0.8 rise=2
 meas tran tready when v(ready)=0.8 rise=2
@@ -45,7 +49,7 @@ echo "ready_us_2 = $&ready_us_2"
 echo "loop_error_mv = $&loop_error_mv"
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(vout) v(en) v(pgood) v(vin) v(xdut.bias_en) v(xdut.ss_run)
+wrdata waves.txt v(vout) v(en) v(pgood) v(vin) v(xdut.bias_en) v(xdut.ss_run) v(xdut.bl) i(vload)
 .endc
 
 .end

@@ -110,7 +110,14 @@ Pins
      - vin logic
      - Enable, high for operation. A low pulse shorter than 50 ns is ignored
        and one longer than 200 ns powers the converter down, at every corner.
-       Between the two, either can happen.
+       Between the two, either can happen. A power-down that the filter
+       accepts under load lets the load drain the rail until the pump runs
+       again, and the converter then wakes up from where the output is. After
+       en low for 0.3 us at 1 mA the first bottom-plate edge comes 0.15 to
+       0.18 us after en returns and pgood 13.95 to 13.96 us after it, and the
+       output falls to 0.19 V at ff_hot (0.35 V at tt, 0.54 V at ss_cold) in
+       between (the re-enable deck's restart at 1 mA, ``signoff sim`` at the
+       three corners).
    * - trim[3:0]
      - input
      - vin logic
@@ -293,9 +300,15 @@ From the regulation bench (output after trim, mean over 1 us, at no load from
      - 2.9972 V
      - 2.9995 V
 
-Line regulation is therefore 1.2 to 2.3 mV from 1.7 to 1.95 V (at most
-9.2 mV/V), and load regulation 1.9 to 2.7 mV from 0 to 1 mA (at most 2.7 mV/mA,
-ff_hot at 1.7 V). On the 6 fixed-seed mismatch samples at tt and 1.8 V the
+The line regulation (the change from 1.7 to 1.95 V) and the load regulation
+(the change from no load to 1 mA) follow from these runs. ``make test``
+prints them after the sign-off (``abelift/regulation.py``), and the table
+below is generated from the same run's values:
+
+.. include:: datasheet_regulation.rst
+
+At most 0.30%/V of line regulation (ff_hot at 1 mA) and 0.091%/mA of load
+regulation (ff_hot at 1.7 V). On the 6 fixed-seed mismatch samples at tt and 1.8 V the
 output is 2.9950 to 3.0051 V at no load and 2.9935 to 3.0021 V at 1 mA.
 
 The model predicts the output error from the divider's ratio and trim step,

@@ -9,7 +9,9 @@ DR2-1 to DR2-5, and runs at the corners, on mismatch and at the pins found
 CM-1 to CM-6. The fixes for those added a block (the en filter), a first-stage
 clamp and a follow state of the soft-start. They were read against the
 specification, with simulations of their own, by a reviewer with no part in
-them, who found DR3-1 to DR3-3.
+them, who found DR3-1 to DR3-3. A review of the drawn and extracted
+converter found DR4-1 to DR4-5, and a review of the plan for saturation and
+recovery, by hand calculation, found DR5-1 to DR5-5.
 
 Each finding below is covered by a bench or a row of ``signoff/abelift.toml``,
 or by the entry of ``signoff/pending`` that names the part still to be built.
@@ -334,3 +336,88 @@ Whether a row is met today is shown by ``signoff run`` and by
      - Rows ``deglitch_ignored`` and ``deglitch_acts`` (single pulses). The
        burst was run on the filter with the clock generator's load, outside
        the benches.
+   * - DR4-1
+     - A 1 mA load that returned 4 us after a 1 mA to 0 release dipped 338
+       to 343 mV, because the output stayed 150 to 175 mV high and the
+       amplifier sat saturated off while only the divider and the minimum
+       load discharged it. The overdrive row is the same wind-up held longer.
+     - serious
+     - The output bleed (cir/bleed.sp): about 100 uA from vout while the
+       tap fbb, 1% below fb, stands above the reference, at 3.0 uA of
+       no-load current. The overdrive source is stronger than the bleed and
+       prints the level it held.
+     - Rows ``release_overshoot_1us``, ``_2us``, ``_4us`` and
+       ``return_undershoot_1us``, ``_2us``, ``_4us`` on the load-step deck
+       at every corner, beside the 10 us rows; ``signoff sim`` at the three
+       corners gave returns of 167 to 201 mV. ``overdrive_min`` stays in
+       ``signoff/pending`` with its figure on the stronger source.
+   * - DR4-2
+     - The input pair is common-centroid but its routing was not: inp
+       coupled 23.5 fF to the tail and 3.0 fF to vss, inn 10.1 and 7.0 fF.
+     - moderate
+     - In the channel above the pair the two inputs run side by side
+       between two tail tracks (layout notes, "Input couplings").
+     - ``tests/test_input_couplings.py``, which ``make test`` runs on the
+       extraction after the sign-off and which fails beyond 10 % or 1 fF.
+   * - DR4-3
+     - A low pulse on en at 1 mA inside the filter's band drains the rail
+       during the restart, a behaviour stated nowhere.
+     - moderate
+     - The datasheet's pin table gives the filter's band, the restart time
+       and the lowest output at 1 mA.
+     - The re-enable deck's restart at 1 mA after 0.3 us off, at every
+       corner (figures ``restart_pump_us``, ``restart_pgood_us`` and
+       ``restart_lowest_v``, printed).
+   * - DR4-4
+     - The extracted amplifier costs 13 deg of phase margin and 35 mV of
+       undershoot, and its area is four times what its devices need.
+     - minor
+     - Later: a denser floorplan.
+     - The extracted rows against the schematic's, in the README.
+   * - DR4-5
+     - With the output pulled below target (a clock stopped in READY at
+       1 mA, or an overload) the amplifier saturates on, and the output
+       overshoots by up to 13.5 % when the cause ends.
+     - serious
+     - Not built yet: a clock-free limit on the second stage's drive.
+     - ``signoff/pending`` (``recovery_low_side``), which names the rows
+       still to be built.
+   * - DR5-1
+     - A recovery through the sequencer cannot act while the clock is
+       stopped, and the first phase after it shares the flying capacitor
+       with Cout through a fully-on switch.
+     - serious
+     - As DR4-5.
+     - ``signoff/pending`` (``recovery_low_side``).
+   * - DR5-2
+     - The end of an overload is itself a release of more than 1 mA, so 3 %
+       cannot hold there.
+     - serious
+     - Overload rows hold the release's 300 mV, clock stops the
+       re-enable's 3 %.
+     - ``signoff/pending`` (``recovery_low_side``).
+   * - DR5-3
+     - pgood's comparator passes part of the load step's dip, with little
+       margin at ss_cold, and no row counted its falls.
+     - serious
+     - A row counting pgood's falls during the 0.1 to 1 mA step.
+     - Row ``step_pgood`` at every corner (none in ``signoff sim`` at the
+       three corners); on the mismatch samples not yet
+       (``signoff/pending``, ``step_pgood_mismatch``).
+   * - DR5-4
+     - A floor at the second stage's working point would leave the output
+       high after a release; a bleed of 50 uA would hold the old overdrive
+       source below 3.3 V; a tap above fb would keep a bleed always on.
+     - serious
+     - The bleed's tap is below fb, 1% high (``bleed_pct`` of the divider
+       bench, 101.0% at the three corners), and the overdrive source pushes
+       up to 0.5 mA, so the output is held at 3.297 V.
+     - Rows ``release_pgood``, the return rows of DR4-1, and the overdrive
+       deck's ``held_v``.
+   * - DR5-5
+     - The new cases cost CPU time.
+     - moderate
+     - Each case is an event appended to a deck that already runs: the
+       short-gap returns after the load-step deck's own return, the restart
+       at 1 mA after the re-enable deck's two power-downs.
+     - ``time .ci/run`` against 200 CPU minutes, in the README.

@@ -522,6 +522,17 @@ Output sags and pgood falls after a release to no load
    within 3 mV of the run without the bleed; ripple 28.9 to 29.5 mV. The
    no-load input current at tt rose from 253.7 to 256.7 uA.
 
+Returns after short gaps with the bleed
+   The load-step deck now goes on after its 10 us return: from a settled
+   1 mA the load is released and comes back after 1, 2 and 4 us, each 3 us
+   after the return before it. ``signoff sim`` of the deck at the three
+   corners (commit 411e32f with the deck of the next commit) gave release
+   overshoots of 143 to 167 mV and return dips of 187 to 201 mV after 1 us,
+   167 to 194 mV after 2 us and 172 to 197 mV after 4 us, all against the
+   settled output before the release, and no fall of pgood. The first
+   load-release bench, on an earlier circuit without the bleed, had recorded
+   338 to 343 mV for a return 4 us after the release.
+
 Overdrive source weaker than the bleed
    The overdrive bench's 50 uA source, read back from the waveforms of the
    CI run of b06f516, never held the output at 3.3 V: it took it from 3.00 to
@@ -593,6 +604,15 @@ Overdrive latched at ss_cold
    82 fF. The overdrive bench then gave 2.673, 2.619 and 2.691 V (tt, ss_cold,
    ff_hot) and a recovery of 1.52, 1.62 and 1.51 us, and the ripple 28.7, 29.5 and
    28.8 mV.
+
+Input routing not matched
+   The input pair was drawn common-centroid, but in the channel above it inn
+   ran next to the row and inp next to a tail track, so the extraction of
+   95f1c02 gave inp 23.5 fF to tail and 3.0 fF to vss against 10.1 and
+   7.0 fF for inn. The two inputs now run side by side between two tail
+   tracks, so each has the other on one side and tail on the other, and
+   every coupling matches its twin within 10% or 1 fF (layout notes, "Input
+   couplings"). ``make test`` checks that after the sign-off.
 
 Model
 -----

@@ -254,6 +254,52 @@ def test_two_reenables_give_the_worse_and_each(tmp_path, capsys, first_low, seco
     assert figures["off_ns_2"] == pytest.approx(1000, abs=2)
 
 
+def restart_columns():
+    """two_reenable_columns(1.0, 0.5) run on to 84 us: 1 mA from 60 us, en low from 64 to 64.3 us, the
+    output down to 2.4 V at 64.6 us, the left bottom plate toggling every 100 ns from 65 us and pgood
+    back at 80 us."""
+    time, columns = two_reenable_columns(1.0, 0.5)
+    longer = np.linspace(0, 84e-6, 84001)
+    columns = [np.interp(longer, time, column) for column in columns]
+    vout, enable, pgood, vin, bias, ramp = columns
+    after = longer > 60e-6
+    enable[after] = np.where((longer[after] > 64e-6) & (longer[after] < 64.3e-6), 0.0, 1.8)
+    pgood[after] = np.where((longer[after] > 64.1e-6) & (longer[after] < 80e-6), 0.0, 1.8)
+    vout[after] = 3.0
+    vout[np.searchsorted(longer, 64.6e-6)] = 2.4
+    bottom = np.where((longer > 65e-6) & (np.floor(longer / 100e-9) % 2 == 1), 1.8, 0.0)
+    bottom[longer < 64e-6] = np.where(np.floor(longer[longer < 64e-6] / 100e-9) % 2 == 1, 1.8, 0.0)
+    load = np.where(longer > 60.1e-6, 1e-3, 0.0)
+    return longer, [vout, enable, pgood, vin, bias, ramp, bottom, load]
+
+
+RESTART_NAMES = REENABLE_NAMES + ["v(xdut.bl)", "i(vload)"]
+
+
+def restart_run(tmp_path, *words):
+    time, columns = restart_columns()
+    write_waves(tmp_path / "waves.txt", RESTART_NAMES, [time, *columns])
+    return post.main(["reenable", "--off", "20e-6", "--off", "40e-6", *words, "--waves", str(tmp_path / "waves.txt")])
+
+
+def test_restart_at_full_load_is_timed(tmp_path, capsys):
+    assert restart_run(tmp_path, "--end", "60e-6", "--restart", "64e-6") == 0
+    figures = figures_of(capsys)
+    assert figures["restart_off_ns"] == pytest.approx(300, abs=2)
+    # the first rising edge of the bottom plate after en returns at 64.3 us is at 65.1 us
+    assert figures["restart_pump_us"] == pytest.approx(0.8, abs=2e-3)
+    assert figures["restart_pgood_us"] == pytest.approx(15.7, abs=2e-3)
+    assert figures["restart_lowest_v"] == pytest.approx(2.4, abs=1e-9)
+    assert figures["restart_load_ma"] == pytest.approx(1.0, abs=1e-9)
+    # the no-load re-enables keep their own windows, which end at 60 us
+    assert figures["error_pct"] == pytest.approx(1.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("words", [["--end", "70e-6", "--restart", "64e-6"], ["--end", "35e-6"]])
+def test_restart_windows_out_of_order_fail(tmp_path, words):
+    assert restart_run(tmp_path, *words) == 1
+
+
 def test_reenable_whose_pgood_returns_after_the_next_power_down_fails(tmp_path):
     time, columns = two_reenable_columns(1.0, 0.5)
     columns[2][:] = np.where((time > 14e-6) & (time < 20e-6) | (time > 55e-6), 1.8, 0.0)
@@ -409,6 +455,75 @@ def test_release_inside_the_step_window_fails(tmp_path):
 
 def test_step_window_ending_before_the_step_fails(tmp_path):
     assert load_run(tmp_path, "--stop", "20e-6") == 1
+
+
+def cycle_columns(gap_dip, pgood_dip=False):
+    """load_columns extended to 50 us: 3.0 V at 1 mA from 40 us, a release at 42 us to 3.12 V, the load
+    back at 43 us and a dip to 3.0 V minus gap_dip at 43.5 us; load current 1 mA outside the gap."""
+    time = np.linspace(0, 50e-6, 50001)
+    base_time, (vout41, pgood41, _) = load_columns(3.14, 3.12)
+    vout = np.interp(time, base_time, vout41)
+    pgood = np.where(time > 15e-6, 1.8, 0.0)
+    vout[time >= 41e-6] = 3.0
+    vout[(time > 42.05e-6) & (time < 43.05e-6)] = 3.12
+    vout[np.searchsorted(time, 43.5e-6)] = 3.0 - gap_dip
+    if pgood_dip:
+        pgood[(time > 43.4e-6) & (time < 44e-6)] = 0.0
+    load = np.where((time > 42.05e-6) & (time < 43.05e-6), 0.0, 1e-3)
+    return time, [vout, pgood, np.full_like(time, 1.8), load]
+
+
+def cycle_run(tmp_path, *words, gap_dip=0.25, pgood_dip=False):
+    time, columns = cycle_columns(gap_dip, pgood_dip)
+    write_waves(tmp_path / "waves.txt", [*LOAD_NAMES, "i(vload)"], [time, *columns])
+    return post.main(["load_step", "--step", "22e-6", "--stop", "29e-6", "--release", "29e-6", "--back", "39e-6",
+                      *words, "--waves", str(tmp_path / "waves.txt")])
+
+
+@pytest.mark.parametrize("gap_dip, pgood_dip", [(0.25, False), (0.35, True)])
+def test_short_gap_cycle_figures_of_a_known_wave(tmp_path, capsys, gap_dip, pgood_dip):
+    assert cycle_run(tmp_path, "--cycle", "42e-6:43e-6", gap_dip=gap_dip, pgood_dip=pgood_dip) == 0
+    figures = figures_of(capsys)
+    assert figures["release_overshoot_mv_1us"] == pytest.approx(120, abs=1e-6)
+    assert figures["return_undershoot_mv_1us"] == pytest.approx(gap_dip * 1e3, abs=1e-6)
+    assert figures["return_pgood_falls_1us"] == int(pgood_dip)
+    assert figures["load_ma_1us"] == pytest.approx(1.0, abs=1e-9)
+    # the 10 us return is judged until the cycle's release, and its own figures stay as before
+    assert figures["return_undershoot_mv"] == pytest.approx(150, abs=1e-3)
+    assert figures["step_pgood_falls"] == 0
+
+
+def test_cycle_without_the_load_current_fails(tmp_path):
+    time, columns = cycle_columns(0.25)
+    write_waves(tmp_path / "waves.txt", LOAD_NAMES, [time, *columns[:3]])
+    assert post.main(["load_step", "--step", "22e-6", "--stop", "29e-6", "--release", "29e-6", "--back", "39e-6",
+                      "--cycle", "42e-6:43e-6", "--waves", str(tmp_path / "waves.txt")]) == 1
+
+
+@pytest.mark.parametrize("cycle", ["38e-6:43e-6", "43e-6:42e-6", "42e-6:50e-6"])
+def test_cycle_out_of_order_fails(tmp_path, cycle):
+    assert cycle_run(tmp_path, "--cycle", cycle) == 1
+
+
+def test_cycle_that_cannot_be_read_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        cycle_run(tmp_path, "--cycle", "42e-6")
+
+
+def test_cycle_without_the_release_fails(tmp_path):
+    time, columns = cycle_columns(0.25)
+    write_waves(tmp_path / "waves.txt", [*LOAD_NAMES, "i(vload)"], [time, *columns])
+    assert post.main(["load_step", "--step", "22e-6", "--stop", "29e-6", "--cycle", "42e-6:43e-6",
+                      "--waves", str(tmp_path / "waves.txt")]) == 1
+
+
+def test_pgood_fall_during_the_step_is_counted(tmp_path, capsys):
+    time, columns = load_columns(3.14, 3.12)
+    columns[1][(time > 22.2e-6) & (time < 22.6e-6)] = 0.0
+    write_waves(tmp_path / "waves.txt", LOAD_NAMES, [time, *columns])
+    assert post.main(["load_step", "--step", "22e-6", "--stop", "29e-6", "--release", "29e-6", "--back", "39e-6",
+                      "--waves", str(tmp_path / "waves.txt")]) == 0
+    assert figures_of(capsys)["step_pgood_falls"] == 1
 
 
 def test_overdrive_without_a_window_after_the_load_fails(tmp_path):
