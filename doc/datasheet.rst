@@ -19,9 +19,10 @@ IEEE Journal of Solid-State Circuits, vol. 42, no. 6, June 2007.
 
 Unless a paragraph names another run, every figure here comes from the
 ``signoff run signoff/abelift.toml`` of a clean-clone ``.ci/run`` of commit
-95f1c02. The plots come from ``make plots`` and ``make plots-model`` runs at
-tt and 1.8 V of the same commit (the name in each plot's title). The
-converter's
+522e2bd. The plots come from ``make plots`` and ``make plots-model`` runs at
+tt and 1.8 V of commit 95f1c02 (the name in each plot's title), whose
+converter differs from that of 522e2bd only in the routing of the
+amplifier's two inputs. The converter's
 benches simulate the amplifier from the netlist that Magic extracts from its
 layout (capacitance only) and every other block from its schematic, with
 estimated junction areas and wire loads. The model's figures are marked as the
@@ -116,8 +117,7 @@ Pins
        en low for 0.3 us at 1 mA the first bottom-plate edge comes 0.15 to
        0.18 us after en returns and pgood 13.95 to 13.96 us after it, and the
        output falls to 0.19 V at ff_hot (0.35 V at tt, 0.54 V at ss_cold) in
-       between (the re-enable deck's restart at 1 mA, ``signoff sim`` at the
-       three corners).
+       between (the re-enable deck's restart at 1 mA, at the three corners).
    * - trim[3:0]
      - input
      - vin logic
@@ -227,9 +227,9 @@ code nearest 3.00 V, and that code is held over temperature and supply. The
 untrimmed output error, which the trim takes out, is reported and not bound.
 The trim run reads the output at code 8 with the corner's process and
 passives and the mismatch draw of the die: -0.014% at tt, +0.001% at ss_cold
-and -0.050% at ff_hot, and -0.138 to +0.263% over the 6 fixed-seed mismatch
-samples of the regulation bench at tt. Every one of these dice took code 8
-except sample 5 (+0.263%), which took code 7. A code moves the output
+and -0.050% at ff_hot, and -0.102 to +0.137% over the 6 fixed-seed mismatch
+samples of the regulation bench at tt. Every one of these dice took code 8.
+A code moves the output
 by 0.45 to 0.58% (the divider's block bench; rows ``trim_step_min`` and
 ``trim_step_max`` below), so the trimmed output is within about 0.3% of
 3.00 V at 27 C before the loop's own error.
@@ -290,9 +290,9 @@ From the regulation bench (output after trim, mean over 1 us, at no load from
      - 2.9987 V
      - 3.0006 V
    * - ss_cold
-     - 3.0019 V
+     - 3.0018 V
      - 3.0031 V
-     - 2.9997 V
+     - 2.9996 V
      - 3.0012 V
    * - ff_hot
      - 3.0000 V
@@ -307,9 +307,9 @@ below is generated from the same run's values:
 
 .. include:: datasheet_regulation.rst
 
-At most 0.30%/V of line regulation (ff_hot at 1 mA) and 0.091%/mA of load
+At most 0.30%/V of line regulation (ff_hot at 1 mA) and 0.092%/mA of load
 regulation (ff_hot at 1.7 V). On the 6 fixed-seed mismatch samples at tt and 1.8 V the
-output is 2.9950 to 3.0051 V at no load and 2.9935 to 3.0021 V at 1 mA.
+output is 3.0000 to 3.0065 V at no load and 2.9969 to 3.0041 V at 1 mA.
 
 The model predicts the output error from the divider's ratio and trim step,
 the reference error and the held amplifier's offset and DC loop gain (249 to
@@ -345,8 +345,8 @@ step between the halves, each from block runs at the corner:
      - 11.6 mV
      - 27.7 mV
 
-Against the model bench's own transistor run at 1 mA (28.9, 29.1 and
-29.9 mV), the model's ripple is 6.9, 0.3 and 7.3% low at tt, ss_cold and
+Against the model bench's own transistor run at 1 mA (28.8, 29.2 and
+29.9 mV), the model's ripple is 6.5, 0.6 and 7.3% low at tt, ss_cold and
 ff_hot (row ``model_ripple``, limit 20%). The plot below shows the
 transistor figures at 0 and 1 mA with the model's four points.
 
@@ -370,9 +370,14 @@ corner.
 
 The load-step deck steps the load from 0.1 to 1 mA in 100 ns, releases it to
 no load 7 us later and brings it back to 1 mA after 10 us at no load. Worst
-over the corners: 161.3 mV of undershoot on the step (ff_hot), back within 1%
-in 1.17 us (ss_cold), 165.8 mV of overshoot on the release and 204.9 mV of
-undershoot on the return (both ff_hot).
+over the corners: 161.5 mV of undershoot on the step (ff_hot), back within 1%
+in 1.17 us (ss_cold), 166.0 mV of overshoot on the release and 205.1 mV of
+undershoot on the return (both ff_hot), and no fall of pgood. From a settled
+1 mA the deck then releases the load three more times and brings it back
+after 1, 2 and 4 us, while the output is still high: the overshoots are at
+most 166.8 mV and the returns dip at most 201.0, 194.5 and 197.2 mV below
+the output settled before the release (tt, ff_hot and ff_hot). The plot
+shows the first 41 us.
 
 .. image:: load_step.png
    :width: 640
@@ -396,7 +401,7 @@ held phase at 1 mA, integrated from 10 Hz to 10 MHz, with the fully-on thick-oxi
 switches (active footer, idle keeper, trim switches), whose kit noise model
 gives a negative figure when fully on, replaced by the thermal noise of their
 on-resistance. It is an estimate, with no periodic noise analysis of the
-switching converter: 220 uV rms at tt, 196 uV rms at ss_cold and 249 uV rms
+switching converter: 219 uV rms at tt, 196 uV rms at ss_cold and 248 uV rms
 at ff_hot (worse of the two phases, model bench of the same run). The
 switching ripple, about 30 mV peak to peak at 1 mA, is the larger
 disturbance.
@@ -405,8 +410,8 @@ Layout
 ------
 
 The amplifier with its compensation capacitors is drawn by
-``layout/amplifier.py``: 56,041 um2 (193.5 x 289.6 um), with a common-centroid
-input pair, no DRC violation and an LVS match in the ``signoff run
+``layout/amplifier.py``: 56,196 um2 (193.5 x 290.4 um), with a common-centroid
+input pair whose two inputs are routed as a matched pair, no DRC violation and an LVS match in the ``signoff run
 signoff/amplifier.toml`` of the same CI run (SIGNOFF PASS). The flying, output
 and VH capacitors (about 0.76 mm2 of MIM at the kit's 2 fF/um2, by calculation)
 and the other blocks are not drawn.

@@ -614,6 +614,16 @@ Input routing not matched
    every coupling matches its twin within 10% or 1 fF (layout notes, "Input
    couplings"). ``make test`` checks that after the sign-off.
 
+Offset samples near their limit after the input routing
+   In the clean-clone CI run of 522e2bd, the first with the matched input
+   routing, the worst held-loop offset on the fixed-seed samples rose from
+   -2.87 to 5.06 mV (tt sample 3, row ``amplifier_offset``) and at no load
+   and 1.95 V from 4.47 to 5.94 mV (tt sample 14 of 30), against 6 mV. The
+   routing changes only capacitance, which does not enter a DC offset, and
+   the extracted devices come in another order, so the same seeds draw other
+   mismatch for each device; the worst samples are other samples. The cause
+   has not been traced further, and the rows are met with little margin.
+
 Model
 -----
 
