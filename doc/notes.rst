@@ -620,9 +620,10 @@ Offset samples near their limit after the input routing
    -2.87 to 5.06 mV (tt sample 3, row ``amplifier_offset``) and at no load
    and 1.95 V from 4.47 to 5.94 mV (tt sample 14 of 30), against 6 mV. The
    routing changes only capacitance, which does not enter a DC offset, and
-   the extracted devices come in another order, so the same seeds draw other
-   mismatch for each device; the worst samples are other samples. The cause
-   has not been traced further, and the rows are met with little margin.
+   the worst samples are other samples than before, so a likely cause is
+   that the new extraction lists its devices in another order and the same
+   seeds then draw other mismatch for each device. That was not checked, and
+   the rows are met with little margin.
 
 Model
 -----
