@@ -27,6 +27,7 @@ DEVICE = re.compile(r"^(xm\w+)\s+(?:\S+\s+){4}(sky130_fd_pr__[np]fet_g5v0d10v5)\
 PRINTED = re.compile(r"^\s*(@m\.\S+\[delvto\])\s*=\s*(\S+)", re.M)
 SAMPLE = re.compile(r"^tt sample (\d+)$")
 EN_FALLS = 40e-6  # the re-enable deck's second power-down, en low for 1 us
+NO_LOAD_END = 60e-6  # the deck's 1 mA load, ahead of its restart case
 
 
 class SampleError(RuntimeError):
@@ -122,7 +123,7 @@ def one(pattern):
 # RE-ENABLE
 def reenable_figures(folder):
     waves = post.read_waves(folder / "waves.txt")
-    figures = post.reenable(waves, Namespace(off=[EN_FALLS]))
+    figures = post.reenable(waves, Namespace(off=[EN_FALLS], end=NO_LOAD_END, restart=None))
     figures["settled_v"] = mean(waves["time"], waves["v(vout)"], EN_FALLS - 1e-6, EN_FALLS)
     figures["loop_error_mv"] = runlog.figure(folder, "loop_error_mv")
     return figures

@@ -67,3 +67,32 @@ def test_alters_follow_the_first_reset():
 def test_printed_shifts_are_read():
     log = "@m.xamp.xmin1.msky130_fd_pr__pfet_g5v0d10v5[delvto] = -2.118238059e-03\nother = 1\n"
     assert printed(log) == {"@m.xamp.xmin1.msky130_fd_pr__pfet_g5v0d10v5[delvto]": pytest.approx(-2.118238059e-3)}
+
+
+# RE-ENABLE
+def test_reenable_window_ends_before_the_restart_at_full_load(tmp_path):
+    """Two no-load power-downs, then the deck's 1 mA load from 60 us and a restart from 64 us, whose
+    dip to 0.2 V must not enter the figures of the power-down at 40 us."""
+    import numpy as np
+
+    from abelift.offset_sign import reenable_figures
+
+    time = np.linspace(0, 84e-6, 84001)
+    def high(*spans):
+        return np.where(np.any([(time > a) & (time < b) for a, b in spans], axis=0), 1.8, 0.0)
+    enable = high((0.2e-6, 20e-6), (20.3e-6, 40e-6), (41e-6, 64e-6), (64.3e-6, 85e-6))
+    bias = high((0.6e-6, 20e-6), (20.7e-6, 40e-6), (41.4e-6, 64e-6), (64.7e-6, 85e-6))
+    ramp = high((2.2e-6, 11.8e-6), (22.3e-6, 31.9e-6), (43e-6, 52.6e-6), (66e-6, 75e-6))
+    pgood = high((14e-6, 20e-6), (34e-6, 40e-6), (55e-6, 64e-6), (80e-6, 85e-6))
+    vout = np.full_like(time, 3.0)
+    vout[np.searchsorted(time, 57e-6)] = 3.0 * 1.004
+    vout[np.searchsorted(time, 64.6e-6)] = 0.2
+    names = ["v(vout)", "v(en)", "v(pgood)", "v(vin)", "v(xdut.bias_en)", "v(xdut.ss_run)"]
+    columns = [time, vout, enable, pgood, np.full_like(time, 1.8), bias, ramp]
+    rows = [" ".join(f"{value:.8e}" for value in row) for row in zip(*columns)]
+    (tmp_path / "waves.txt").write_text(" ".join(["time", *names]) + "\n" + "\n".join(rows) + "\n")
+    (tmp_path / "run.log").write_text("loop_error_mv = 0.5\n")
+    figures = reenable_figures(tmp_path)
+    assert figures["error_pct"] == pytest.approx(0.4, rel=1e-6)
+    assert figures["peak_pct"] == pytest.approx(0.4, rel=1e-6)
+    assert figures["settled_v"] == pytest.approx(3.0)
