@@ -6,11 +6,12 @@
 * up. The bleed sinks a fixed current from vout while the tap fbb, 1% below fb, stands above the
 * reference, so an overshoot returns to 1% high at about 0.2 V/us and the loop stays near its
 * working point. At target fbb is 12 mV below the reference and the bleed is off. Every current
-* is a multiple of nb, so all of it is off in power-down.
+* is scaled from nb, so all of it is off in power-down. The comparator runs on 0.75 uA, because
+* the no-load input current has little room.
 
 * INPUT PAIR
 * fbb drives the diode side, as in the power-good comparator, so x rises when fbb is above ref.
-xmt tail nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 m=2 ad=1 as=1 pd=5 ps=5    $ two units, 2 uA, so each side carries the second stage's 1 uA
+xmt tail nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5    $ half a unit, 0.5 uA, so each side carries the second stage's 0.25 uA
 xmin y fbb tail vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41    $ 40 um2, a few mV of offset against the 12 mV to the tap; 5 V, the gate sees vout in power-down
 xmref x ref tail vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
 
@@ -19,9 +20,8 @@ xml1 y y vin vin sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xml2 x y vin vin sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * FIRST-STAGE FILTER
-* 1.2 Mohm from x to y holds the gain near 40, so 12 mV at the input moves x by about half a volt,
-* and with 0.2 pF the stage averages the 5 MHz ripple over about 0.25 us, short against the
-* 0.4 us that an overshoot takes to peak.
+* 1.2 Mohm from x to y limits the gain, so x stays within a few hundred mV of its switching level
+* instead of running to a rail, and with 0.2 pF the stage averages the 5 MHz ripple.
 xrx1 x rx1 vss sky130_fd_pr__res_high_po w=0.35 l=200    $ 6 x 200 k
 xrx2 rx1 rx2 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrx3 rx2 rx3 vss sky130_fd_pr__res_high_po w=0.35 l=200
@@ -31,8 +31,8 @@ xrx6 rx5 y vss sky130_fd_pr__res_high_po w=0.35 l=200
 xcx x vin sky130_fd_pr__cap_mim_m3_1 w=10 l=10    $ 0.2 pF
 
 * SECOND STAGE
-xm2 o2 x vin vin sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ matches the load at 1 uA, so x switches at the level of y
-xm2l o2 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5    $ one unit
+xm2 o2 x vin vin sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ matches the load at 0.25 uA, so x switches at the level of y
+xm2l o2 nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5    $ a quarter unit, 0.25 uA
 
 * DRIVER
 * o2 is low when fbb is above ref, so three inverters give on. The first is long, to limit crowbar
