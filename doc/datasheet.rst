@@ -19,10 +19,10 @@ IEEE Journal of Solid-State Circuits, vol. 42, no. 6, June 2007.
 
 Unless a paragraph names another run, every figure here comes from the
 ``signoff run signoff/abelift.toml`` of a clean-clone ``.ci/run`` of commit
-522e2bd. The plots come from ``make plots`` and ``make plots-model`` runs at
+e3092aa. The plots come from ``make plots`` and ``make plots-model`` runs at
 tt and 1.8 V of commit 95f1c02 (the name in each plot's title), whose
-converter differs from that of 522e2bd only in the routing of the
-amplifier's two inputs. The converter's
+converter differs from that of e3092aa in the routing of the amplifier's two
+inputs and in the current of the output bleed's comparator. The converter's
 benches simulate the amplifier from the netlist that Magic extracts from its
 layout (capacitance only) and every other block from its schematic, with
 estimated junction areas and wire loads. The model's figures are marked as the
@@ -116,7 +116,7 @@ Pins
        again, and the converter then wakes up from where the output is. After
        en low for 0.3 us at 1 mA the first bottom-plate edge comes 0.15 to
        0.18 us after en returns and pgood 13.95 to 13.96 us after it, and the
-       output falls to 0.19 V at ff_hot (0.35 V at tt, 0.54 V at ss_cold) in
+       output falls to 0.19 V at ff_hot (0.36 V at tt, 0.55 V at ss_cold) in
        between (the re-enable deck's restart at 1 mA, at the three corners).
    * - trim[3:0]
      - input
@@ -226,7 +226,7 @@ The production trim chooses one code at 27 C and 1.8 V with 1 mA of load, the
 code nearest 3.00 V, and that code is held over temperature and supply. The
 untrimmed output error, which the trim takes out, is reported and not bound.
 The trim run reads the output at code 8 with the corner's process and
-passives and the mismatch draw of the die: -0.014% at tt, +0.001% at ss_cold
+passives and the mismatch draw of the die: -0.013% at tt, +0.001% at ss_cold
 and -0.050% at ff_hot, and -0.102 to +0.137% over the 6 fixed-seed mismatch
 samples of the regulation bench at tt. Every one of these dice took code 8.
 A code moves the output
@@ -251,8 +251,9 @@ One figure misses its limit:
 
 * ``overdrive_min``: after a bench source, stronger than the output bleed,
   has held the output at 3.297 V at every corner for about 4.7 us at no
-  load, a 1 mA load that comes 1 us later pulls the output to 2.375 V at ss_cold (2.526 V at tt,
-  2.582 V at ff_hot) against 2.91 V, and it is back within 1% in 1.58 us.
+  load, a 1 mA load that comes 1 us later pulls the output to 2.350 V at
+  ss_cold (2.492 V at tt, 2.601 V at ff_hot) against 2.91 V, and it is back
+  within 1% in 1.67 us.
   The first stage cannot act until the load has pulled the output back to
   3.0 V, and its first node must then rise from the first-stage clamp to its
   working level. A system that back-drives vout should expect this dip.
@@ -266,8 +267,8 @@ with low passives, against 40 mV. The trimmed output stays within 2.9962 to
 After a release from 1 mA to no load the output overshoots (row
 ``release_overshoot``) and, while it stands more than 1% high, the bleed takes
 it back at about 0.2 V/us, so the amplifier is saturated for a shorter time.
-The lowest output at no load until the return is 2.979 V (ff_hot; 2.981 V at
-tt and 2.984 V at ss_cold), and pgood stays high (row ``release_pgood``). Without the bleed the output sagged to 2.900 V at ss_cold after the overshoot and pgood fell
+The lowest output at no load until the return is 2.967 V (ff_hot; 2.972 V at
+tt and 2.975 V at ss_cold), and pgood stays high (row ``release_pgood``). Without the bleed the output sagged to 2.900 V at ss_cold after the overshoot and pgood fell
 (design notes, "Output sags and pgood falls after a release to no load").
 
 Line regulation, load regulation and the output error against load
@@ -345,8 +346,8 @@ step between the halves, each from block runs at the corner:
      - 11.6 mV
      - 27.7 mV
 
-Against the model bench's own transistor run at 1 mA (28.8, 29.2 and
-29.9 mV), the model's ripple is 6.5, 0.6 and 7.3% low at tt, ss_cold and
+Against the model bench's own transistor run at 1 mA (28.7, 28.9 and
+29.9 mV), the model's ripple is 6.4, 0.1 and 7.3% low at tt, ss_cold and
 ff_hot (row ``model_ripple``, limit 20%). The plot below shows the
 transistor figures at 0 and 1 mA with the model's four points.
 
@@ -371,12 +372,12 @@ corner.
 The load-step deck steps the load from 0.1 to 1 mA in 100 ns, releases it to
 no load 7 us later and brings it back to 1 mA after 10 us at no load. Worst
 over the corners: 161.5 mV of undershoot on the step (ff_hot), back within 1%
-in 1.17 us (ss_cold), 166.0 mV of overshoot on the release and 205.1 mV of
+in 1.17 us (ss_cold), 177.2 mV of overshoot on the release and 204.9 mV of
 undershoot on the return (both ff_hot), and no fall of pgood. From a settled
 1 mA the deck then releases the load three more times and brings it back
 after 1, 2 and 4 us, while the output is still high: the overshoots are at
-most 166.8 mV and the returns dip at most 201.0, 194.5 and 197.2 mV below
-the output settled before the release (tt, ff_hot and ff_hot). The plot
+most 178.1 mV and the returns dip at most 212.7, 194.3 and 197.2 mV below
+the output settled before the release (all at ff_hot). The plot
 shows the first 41 us.
 
 .. image:: load_step.png

@@ -343,13 +343,13 @@ Whether a row is met today is shown by ``signoff run`` and by
        load discharged it. The overdrive row is the same wind-up held longer.
      - serious
      - The output bleed (cir/bleed.sp): about 100 uA from vout while the
-       tap fbb, 1% below fb, stands above the reference, at 3.0 uA of
-       no-load current. The overdrive source is stronger than the bleed and
+       tap fbb, 1% below fb, stands above the reference; its comparator
+       runs on 0.75 uA. The overdrive source is stronger than the bleed and
        prints the level it held.
      - Rows ``release_overshoot_1us``, ``_2us``, ``_4us`` and
        ``return_undershoot_1us``, ``_2us``, ``_4us`` on the load-step deck
-       at every corner, beside the 10 us rows; ``signoff sim`` at the three
-       corners gave returns of 167 to 201 mV. ``overdrive_min`` stays in
+       at every corner, beside the 10 us rows (met in the clean-clone CI
+       run of e3092aa). ``overdrive_min`` stays in
        ``signoff/pending`` with its figure on the stronger source.
    * - DR4-2
      - The input pair is common-centroid but its routing was not: inp

@@ -522,6 +522,17 @@ Output sags and pgood falls after a release to no load
    within 3 mV of the run without the bleed; ripple 28.9 to 29.5 mV. The
    no-load input current at tt rose from 253.7 to 256.7 uA.
 
+   That left the no-load input current 1.7 uA above the 255 uA that the
+   wind-up work may reach. The comparator now runs its pair on half an nb
+   unit and its second stage on a quarter (W/L = 2/4 and 2/8), which a DC
+   sweep of the block alone puts at 2.28 uA less supply current; it trips
+   0.5 mV below the reference at tt and ff_hot and 1.5 mV below at ss_cold.
+   ``signoff sim`` gave 254.4 uA at tt. The slower comparator lets the
+   release overshoot by 177 mV at ff_hot (166 mV before), the output after
+   it falls to 2.967 V (2.979 V), the 1 us return dips 212.5 mV (201.0 mV)
+   and the overdrive dip at ss_cold is 2.350 V (2.375 V); pgood still
+   never falls.
+
 Returns after short gaps with the bleed
    The load-step deck now goes on after its 10 us return: from a settled
    1 mA the load is released and comes back after 1, 2 and 4 us, each 3 us

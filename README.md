@@ -47,7 +47,7 @@ en  --> | clockgen        |------------------>| doubler           |--+  500 pF
 ## Results
 
 Every figure below comes from the `signoff run signoff/abelift.toml` of a
-clean-clone `.ci/run` of commit 522e2bd, whose last line is SIGNOFF OPEN: every
+clean-clone `.ci/run` of commit e3092aa, whose last line is SIGNOFF OPEN: every
 row is met except `overdrive_min`, which `signoff/pending` lists. The amplifier
 is simulated from the netlist that Magic extracts from its layout (capacitance
 only); the other blocks are simulated from their SPICE netlists, with estimated
@@ -65,7 +65,7 @@ trim code is found at 27 C and 1.8 V for each die and held. The datasheet
 | output after trim, no load, 1.7 and 1.95 V | 2.91 to 3.09 V | 3.0031 V | ss_cold, 1.95 V | extracted |
 | output after trim, 1 mA, 1.7 and 1.95 V | 2.91 to 3.09 V | 2.9972 V | ff_hot, 1.7 V | extracted |
 | output after trim, 1 mA, 6 mismatch samples | 2.91 to 3.09 V | 3.0041 V | tt sample 1 | extracted |
-| ripple at 1 mA | 40 mV p-p | 29.6 mV | ss_cold | extracted |
+| ripple at 1 mA | 40 mV p-p | 29.5 mV | ff_hot | extracted |
 | undershoot, 0.1 to 1 mA in 100 ns | 300 mV | 161.5 mV | ff_hot | extracted |
 | recovery to within 1% | 5 us (stretch 2 us) | 1.17 us | ss_cold | extracted |
 | ripple at 1 mA, 6 mismatch samples (own row) | 40 mV p-p | 32.4 mV | tt sample 6 | extracted |
@@ -74,18 +74,18 @@ trim code is found at 27 C and 1.8 V for each die and held. The datasheet
 | enable to power-good into 3 kohm | 20 us | 14.66 us | ss_cold | extracted |
 | output error after power-good | 2% | 0.68% (0.68% on mismatch samples) | ss_cold (tt sample 4) | extracted |
 | power-down input current, with the sequencer's gate-level cells | 2 uA | 0.0292 uA | ff_hot | extracted |
-| no-load input current | 500 uA | 256.7 uA | tt | extracted |
+| no-load input current | 500 uA | 254.4 uA | tt | extracted |
 | efficiency at 1.8 V, 1 mA (stretch) | 70% | 72.0% | tt | extracted |
 | model against transistors, ripple at 1 mA | 20% | 7.3% | ff_hot | extracted |
 | amplifier offset at fb, 6 samples a corner (own row) | 6 mV | 5.06 mV | tt sample 3 | extracted |
 | amplifier offset at no load and 1.95 V, 30 samples a corner (own row) | 6 mV | 5.94 mV | tt sample 14 | extracted |
-| re-enable after en low for 0.3 us, then 1 us, in one run (own rows) | 2% error, 3% peak | 0.102% and 0.097% | ss_cold, ff_hot | extracted |
+| re-enable after en low for 0.3 us, then 1 us, in one run (own rows) | 2% error, 3% peak | 0.095% and 0.098% | ss_cold, ff_hot | extracted |
 | 40 ns low pulse on en in READY at 1 mA (own rows) | 1% output, no fall of pgood or ready | 0.67%, none | ss_cold | extracted |
 | en filter: longest low pulse ignored, shortest that acts (own rows) | 50 ns, 200 ns | 72.5 ns, 133.4 ns | ff_hot, ss_cold | none |
-| lowest output under 1 mA after a bench source held it at 3.3 V at no load (own row) | 2.91 V | 2.375 V, missed | ss_cold | extracted |
-| recovery after that overdrive (own row) | 5 us | 1.58 us | ss_cold | extracted |
-| overshoot of a 1 mA to 0 release, undershoot of the return, after the load step (own rows) | 300 mV | 166.0 mV, 205.1 mV | ff_hot | extracted |
-| releases from a settled 1 mA with the load back after 1, 2 and 4 us: overshoot, and dip below the output before the release (own rows) | 300 mV | 166.8 mV; 201.0, 194.5, 197.2 mV | ff_hot; tt, ff_hot, ff_hot | extracted |
+| lowest output under 1 mA after a bench source held it at 3.3 V at no load (own row) | 2.91 V | 2.350 V, missed | ss_cold | extracted |
+| recovery after that overdrive (own row) | 5 us | 1.67 us | ss_cold | extracted |
+| overshoot of a 1 mA to 0 release, undershoot of the return, after the load step (own rows) | 300 mV | 177.2 mV, 204.9 mV | ff_hot | extracted |
+| releases from a settled 1 mA with the load back after 1, 2 and 4 us: overshoot, and dip below the output before the release (own rows) | 300 mV | 178.1 mV; 212.7, 194.3, 197.2 mV | ff_hot | extracted |
 | falls of pgood during the 0.1 to 1 mA step (own row) | 0 | 0 | every corner | extracted |
 | falls of pgood at no load after that release, until the return (own row) | 0 | 0 (lowest output 2.979 V) | ff_hot | extracted |
 | doubler deficit and headroom at duty 0.4 to 0.6 (own rows) | 20 mV, 130 mV | 3.7 mV, 184.5 mV | ss_cold, duty 0.6 | none |
@@ -108,12 +108,12 @@ undershoot from 173 to 218 mV, all worst over the corners.
 
 Rows of the specification that are not met are listed in `signoff/pending`,
 which CI prints, as are the misses of the runs outside CI and the parts not
-built yet. That `.ci/run` took 22 min 51 s on 8 cores and 162.3 CPU minutes
+built yet. That `.ci/run` took 21 min 44 s on 8 cores and 151.7 CPU minutes
 of user time, against the budget of 200. By the folders' file times its bench
-runs, one thread each, took 162.7 minutes: regulation 44.5 (12 runs),
-startup 24.4 (7), re-enable 21.7 (3, with the restart at 1 mA), load step
-21.0 (3, with the short-gap returns), overdrive 12.4, model 11.2, ripple
-10.7, and 16.8 for the rest. On the same machine the run of b06f516, before
+runs, one thread each, took 151.9 minutes: regulation 41.7 (12 runs),
+startup 22.5 (7), re-enable 21.5 (3, with the restart at 1 mA), load step
+19.3 (3, with the short-gap returns), overdrive 10.7, model 10.6, ripple
+9.8, and 15.8 for the rest. On the same machine the run of b06f516, before
 the output bleed and the new cases, took 131.1 CPU minutes. On another
 machine that run had taken 258.5 CPU minutes, and the same re-enable run has
 taken 322 s in one run and 598 s in another, so a slower machine can put the
@@ -127,7 +127,7 @@ deck and Magic, matches it to `cir/amplifier.sp` with netgen and extracts its
 capacitance, and every whole-circuit bench and the stability bench simulate the
 extracted netlist. On the drawn layout and its extraction, the
 `signoff run signoff/amplifier.toml` of the clean-clone `.ci/run` of commit
-522e2bd gives an area of 56,196 um2 (193.5 x 290.4 um), no DRC violation, an
+e3092aa gives an area of 56,196 um2 (193.5 x 290.4 um), no DRC violation, an
 LVS match and a phase margin of 53.7 deg (SIGNOFF PASS); the wiring
 capacitance, 2,457 fF, is from a sign-off run of commit db75bdb, whose layout
 is the same. The two inputs are routed as a matched pair, and `make test`
