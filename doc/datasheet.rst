@@ -118,6 +118,10 @@ Pins
        0.18 us after en returns and pgood 13.95 to 13.96 us after it, and the
        output falls to 0.19 V at ff_hot (0.36 V at tt, 0.55 V at ss_cold) in
        between (the re-enable deck's restart at 1 mA, at the three corners).
+       en must be low while vin rises and until vin is within its operating
+       range, because the sequencer has no power-on reset. With en high as
+       vin rises the wake-up fails: the sequencer can stay unregulated, or
+       report ready without regulating.
    * - trim[3:0]
      - input
      - vin logic
@@ -212,9 +216,9 @@ charges) and ready followed about 3.2 us later.
      - ready
      - en falls
 
-A low en returns every state to OFF at once. Because the soft-start capacitor
-follows the output's divided level in BIAS, a re-enable ramps from where the
-output is.
+A low en returns every state to OFF at once. OFF is reached only through en
+low (see the en pin). Because the soft-start capacitor follows the output's
+divided level in BIAS, a re-enable ramps from where the output is.
 
 .. image:: wakeup.png
    :width: 640
