@@ -474,6 +474,24 @@ CI still over its CPU budget
    in the first and 141.0 in the second (overdrive 11.3 and 12.4, re-enable
    14.8 and 16.4, regulation 35.7 and 39.1).
 
+   On a later 8-core machine the clean-clone run of 25ddd1e, whose benches are
+   those of e3092aa (143.3 CPU minutes on the machine before), took 216.2 CPU
+   minutes (30 min 53 s), every bench 1.3 to 1.7 times slower, so CI is over
+   its 150 minutes there. The quiescent run at tt took 3.72 CPU minutes alone
+   (``signoff sim`` with one core) against 4.5 inside CI. Two simulator levers
+   were probed on copies of that run's regulation and ripple decks, with the
+   sign-off's start-up file, eight runs at a time:
+
+   * A maximum step of 8 ns in place of 2 ns saved 6% of user time on the
+     regulation deck at tt (sample 1), and moved its 1 mA ripple by 0.22 mV.
+   * reltol = 2e-3 saved 14% on the regulation deck at tt, but moved the
+     ripple deck's 1 mA ripple at ff_hot from 29.50 to 30.23 mV, beyond the
+     plan's 0.5 mV tolerance, so it is not kept.
+
+   Neither lever was applied. The remaining CPU is mostly simulated time: each
+   whole-circuit run holds the 9 us trim run and a wake-up of about 17 us
+   before its own windows.
+
 Output sags and pgood falls after a release to no load
    The load-step plot of the merged deck (``make plots``, tt) shows what the
    release rows do not measure: after the 1 mA to 0 release the output
